@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+# =============================================================================
+# wakeup.py : wake-up and output-valid times from a wake record
+# =============================================================================
+"""Usage: wakeup.py FILE [--settle PERCENT]
+
+FILE is a wrdata record (wr_singlescale, wr_vecnames) of time, coil current in A,
+VALID in V and EN in V. The amplitude of each whole period between rising
+crossings is (max - min) / 2; a held level has no crossings, so it never counts
+as settled. The final amplitude is the mean of the last two whole periods before
+EN falls again.
+"""
+import argparse
+import sys
+
+import numpy as np
+
+from waveform import MeasureError, fail, half_swing, load, rising
+
+
+def edge(time, signal, level, after, falling=False):
+    found = rising(time, -signal if falling else signal, -level if falling else level)
+    found = found[found > after]
+    return found[0] if len(found) else None
+
+
+def measure(time, current, valid, enable, settle):
+    logic = enable.max() / 2
+    if logic <= 0:
+        raise MeasureError("EN never rises")
+    enabled = edge(time, enable, logic, time[0])
+    if enabled is None:
+        raise MeasureError("EN never rises")
+    disabled = edge(time, enable, logic, enabled, falling=True)
+    end = time[-1] if disabled is None else disabled
+
+    running = (time > enabled) & (time < end)
+    level = (current[running].max() + current[running].min()) / 2
+    edges = rising(time, current, level)
+    edges = edges[(edges > enabled) & (edges < end)]
+    if len(edges) < 4:
+        raise MeasureError(f"{max(len(edges) - 1, 0)} whole periods after EN rises, at least 3 needed")
+    amplitudes = np.array([half_swing(time, current, a, b) for a, b in zip(edges[:-1], edges[1:])])
+    final = amplitudes[-2:].mean()
+
+    outside = np.abs(amplitudes / final - 1) > settle / 100
+    if outside[-1]:
+        raise MeasureError("the last whole period is not within the settling band")
+    late = np.nonzero(outside)[0]
+    first = late[-1] + 1 if len(late) else 0
+    settled = edges[first]
+
+    rose = edge(time, valid, logic, enabled)
+    if rose is None or rose > end:
+        raise MeasureError("VALID never rises while EN is high")
+    figures = {
+        "wake_us": (settled - enabled) * 1e6,
+        "valid_us": (rose - enabled) * 1e6,
+        "valid_margin_us": (rose - settled) * 1e6,
+        "final_amp_ua": final * 1e6,
+    }
+    if disabled is not None:
+        cleared = edge(time, valid, logic, disabled, falling=True)
+        if cleared is None:
+            raise MeasureError("VALID stays high after EN falls")
+        figures["valid_clear_ns"] = (cleared - disabled) * 1e9
+    return figures
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("file")
+    parser.add_argument("--settle", type=float, default=1.0)
+    args = parser.parse_args(argv)
+    try:
+        time, current, valid, enable = load(args.file, 4)
+        figures = measure(time, current, valid, enable, args.settle)
+    except MeasureError as error:
+        fail(str(error))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
