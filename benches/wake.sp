@@ -1,0 +1,40 @@
+* Ducova whole circuit: power-down, wake-up and power-down again
+* =============================================================================
+* wake.sp : wake-up time, VALID time and V_CE through the transitions
+* =============================================================================
+.include ../circuits/ducova.spice
+.include ../circuits/wake_seq_cosim.spice
+.include ../build/probes/vce.spice
+* Self-heating stays on; the pedestal currents keep every HBT conducting.
+.param hbt_selft=1
+.param vddd=1.2
+
+* supplies ramped from zero, so the first operating point is the trivial one
+Vdda     vdda 0 PWL(0 0 1u {vdd})
+Vddd     vddd 0 PWL(0 0 1u {vddd})
+Vss      vss  0 0
+
+* 10 us down, 100 us up, down again
+Ven      en_drive 0 PWL(0 0 10u 0 10.02u {vddd} 110u {vddd} 110.02u 0)
+Ren      en_drive en 1k
+
+xdut     vdda vddd vss en valid iout ducova
+
+* VALID into a logic input
+Cvalid   valid 0 20f
+
+* coil returned to 1.65 V
+Ccoil    iout 0 10p
+Lcoil    iout coil_mid 20u
+Rcoil    coil_mid coil_ret 1.257
+Vcoil    coil_ret 0 PWL(0 0 1u 1.65)
+
+.meas tran vce_max_v max v(vce_max) from=0 to=125u
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5n 125u 0 20n
+wrdata wake.txt i(vcoil) v(valid) v(en)
+.endc
+.end

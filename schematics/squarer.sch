@@ -1,0 +1,362 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {squarer: four-element npn13G2 translinear loop, two output elements with PTAT pedestal sinks} 0 -400 0 0 0.4 0.4 {}
+C {iopin.sym} -300 -300 0 0 {name=p1 lab=VDDA}
+C {iopin.sym} -300 -260 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -300 -220 0 0 {name=p3 lab=ENH}
+C {ipin.sym} -300 -180 0 0 {name=p4 lab=ENBH}
+C {iopin.sym} -300 -140 0 0 {name=p5 lab=IUP_SQ}
+C {iopin.sym} -300 -100 0 0 {name=p6 lab=ITRI}
+C {iopin.sym} -300 -60 0 0 {name=p7 lab=ISQ1}
+C {iopin.sym} -300 -20 0 0 {name=p8 lab=ISQ2}
+C {opin.sym} -300 20 0 0 {name=p9 lab=SQBUF_O}
+C {ipin.sym} -300 60 0 0 {name=p10 lab=SQBUF_I}
+C {sg13g2_pr/npn13G2.sym} 200 200 0 0 {name=Q1a model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 220 170 0 1 {name=l1 lab=ITRI}
+C {lab_pin.sym} 180 200 0 0 {name=l2 lab=ITRI}
+C {lab_pin.sym} 220 230 0 1 {name=l3 lab=STACK}
+C {lab_pin.sym} 220 200 0 1 {name=l4 lab=VSS}
+T {input diode, I_tri} 180 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 460 200 0 0 {name=Q1b model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 480 170 0 1 {name=l5 lab=ITRI}
+C {lab_pin.sym} 440 200 0 0 {name=l6 lab=ITRI}
+C {lab_pin.sym} 480 230 0 1 {name=l7 lab=STACK}
+C {lab_pin.sym} 480 200 0 1 {name=l8 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 720 200 0 0 {name=Q1c model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 740 170 0 1 {name=l9 lab=ITRI}
+C {lab_pin.sym} 700 200 0 0 {name=l10 lab=ITRI}
+C {lab_pin.sym} 740 230 0 1 {name=l11 lab=STACK}
+C {lab_pin.sym} 740 200 0 1 {name=l12 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 980 200 0 0 {name=Q1d model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 1000 170 0 1 {name=l13 lab=ITRI}
+C {lab_pin.sym} 960 200 0 0 {name=l14 lab=ITRI}
+C {lab_pin.sym} 1000 230 0 1 {name=l15 lab=STACK}
+C {lab_pin.sym} 1000 200 0 1 {name=l16 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1240 200 0 0 {name=Q2a model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 1260 170 0 1 {name=l17 lab=STACK}
+C {lab_pin.sym} 1220 200 0 0 {name=l18 lab=STACK}
+C {lab_pin.sym} 1260 230 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 1260 200 0 1 {name=l20 lab=VSS}
+T {input diode, I_tri} 1220 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1500 200 0 0 {name=Q2b model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 1520 170 0 1 {name=l21 lab=STACK}
+C {lab_pin.sym} 1480 200 0 0 {name=l22 lab=STACK}
+C {lab_pin.sym} 1520 230 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 1520 200 0 1 {name=l24 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1760 200 0 0 {name=Q2c model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 1780 170 0 1 {name=l25 lab=STACK}
+C {lab_pin.sym} 1740 200 0 0 {name=l26 lab=STACK}
+C {lab_pin.sym} 1780 230 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 1780 200 0 1 {name=l28 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2020 200 0 0 {name=Q2d model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 2040 170 0 1 {name=l29 lab=STACK}
+C {lab_pin.sym} 2000 200 0 0 {name=l30 lab=STACK}
+C {lab_pin.sym} 2040 230 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 2040 200 0 1 {name=l32 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2280 200 0 0 {name=Q3a model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 2300 170 0 1 {name=l33 lab=C3}
+C {lab_pin.sym} 2260 200 0 0 {name=l34 lab=ITRI}
+C {lab_pin.sym} 2300 230 0 1 {name=l35 lab=BASE4}
+C {lab_pin.sym} 2300 200 0 1 {name=l36 lab=VSS}
+T {follower, I_B} 2260 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2540 200 0 0 {name=Q3b model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 2560 170 0 1 {name=l37 lab=C3}
+C {lab_pin.sym} 2520 200 0 0 {name=l38 lab=ITRI}
+C {lab_pin.sym} 2560 230 0 1 {name=l39 lab=BASE4}
+C {lab_pin.sym} 2560 200 0 1 {name=l40 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 200 400 0 0 {name=Q3c model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 220 370 0 1 {name=l41 lab=C3}
+C {lab_pin.sym} 180 400 0 0 {name=l42 lab=ITRI}
+C {lab_pin.sym} 220 430 0 1 {name=l43 lab=BASE4}
+C {lab_pin.sym} 220 400 0 1 {name=l44 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 460 400 0 0 {name=Q3d model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 480 370 0 1 {name=l45 lab=C3}
+C {lab_pin.sym} 440 400 0 0 {name=l46 lab=ITRI}
+C {lab_pin.sym} 480 430 0 1 {name=l47 lab=BASE4}
+C {lab_pin.sym} 480 400 0 1 {name=l48 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 720 400 0 0 {name=Q4a model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 740 370 0 1 {name=l49 lab=ISQ1}
+C {lab_pin.sym} 700 400 0 0 {name=l50 lab=BASE4}
+C {lab_pin.sym} 740 430 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 740 400 0 1 {name=l52 lab=VSS}
+T {output to expamp} 700 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 980 400 0 0 {name=Q4b model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 1000 370 0 1 {name=l53 lab=ISQ1}
+C {lab_pin.sym} 960 400 0 0 {name=l54 lab=BASE4}
+C {lab_pin.sym} 1000 430 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 1000 400 0 1 {name=l56 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1240 400 0 0 {name=Q4c model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 1260 370 0 1 {name=l57 lab=ISQ1}
+C {lab_pin.sym} 1220 400 0 0 {name=l58 lab=BASE4}
+C {lab_pin.sym} 1260 430 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} 1260 400 0 1 {name=l60 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1500 400 0 0 {name=Q4d model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 1520 370 0 1 {name=l61 lab=ISQ1}
+C {lab_pin.sym} 1480 400 0 0 {name=l62 lab=BASE4}
+C {lab_pin.sym} 1520 430 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 1520 400 0 1 {name=l64 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1760 400 0 0 {name=Q5a model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 1780 370 0 1 {name=l65 lab=ISQ2}
+C {lab_pin.sym} 1740 400 0 0 {name=l66 lab=BASE4}
+C {lab_pin.sym} 1780 430 0 1 {name=l67 lab=VSS}
+C {lab_pin.sym} 1780 400 0 1 {name=l68 lab=VSS}
+T {output to vgmirror} 1740 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2020 400 0 0 {name=Q5b model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 2040 370 0 1 {name=l69 lab=ISQ2}
+C {lab_pin.sym} 2000 400 0 0 {name=l70 lab=BASE4}
+C {lab_pin.sym} 2040 430 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 2040 400 0 1 {name=l72 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2280 400 0 0 {name=Q5c model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 2300 370 0 1 {name=l73 lab=ISQ2}
+C {lab_pin.sym} 2260 400 0 0 {name=l74 lab=BASE4}
+C {lab_pin.sym} 2300 430 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 2300 400 0 1 {name=l76 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2540 400 0 0 {name=Q5d model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 2560 370 0 1 {name=l77 lab=ISQ2}
+C {lab_pin.sym} 2520 400 0 0 {name=l78 lab=BASE4}
+C {lab_pin.sym} 2560 430 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 2560 400 0 1 {name=l80 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 600 0 0 {name=MN1 l=4u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=5.44p ad=5.44p ps=32.7u pd=32.7u}
+C {lab_pin.sym} 220 570 0 1 {name=l81 lab=IUP_SQ}
+C {lab_pin.sym} 180 600 0 0 {name=l82 lab=IUP_SQ}
+C {lab_pin.sym} 220 630 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 220 600 0 1 {name=l84 lab=VSS}
+T {reference, 10 uA at long L} 180 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 600 0 0 {name=MN3 l=4u w=12.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=4.35p ad=4.35p ps=26.3u pd=26.3u}
+C {lab_pin.sym} 480 570 0 1 {name=l85 lab=ISQ1}
+C {lab_pin.sym} 440 600 0 0 {name=l86 lab=IUP_SQ}
+C {lab_pin.sym} 480 630 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 480 600 0 1 {name=l88 lab=VSS}
+T {pedestal I_0 = 8 uA} 440 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 600 0 0 {name=MN4 l=4u w=12.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=4.35p ad=4.35p ps=26.3u pd=26.3u}
+C {lab_pin.sym} 740 570 0 1 {name=l89 lab=ISQ2}
+C {lab_pin.sym} 700 600 0 0 {name=l90 lab=IUP_SQ}
+C {lab_pin.sym} 740 630 0 1 {name=l91 lab=VSS}
+C {lab_pin.sym} 740 600 0 1 {name=l92 lab=VSS}
+T {pedestal I_0 = 8 uA} 700 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 600 0 0 {name=MN5 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1000 570 0 1 {name=l93 lab=BIASP}
+C {lab_pin.sym} 960 600 0 0 {name=l94 lab=IUP_SQ}
+C {lab_pin.sym} 1000 630 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 1000 600 0 1 {name=l96 lab=VSS}
+T {2.5 uA to PMOS diode} 960 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 600 0 0 {name=MP1 l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=5.44p ad=5.44p ps=32.7u pd=32.7u}
+C {lab_pin.sym} 1260 570 0 1 {name=l97 lab=VDDA}
+C {lab_pin.sym} 1220 600 0 0 {name=l98 lab=BIASP}
+C {lab_pin.sym} 1260 630 0 1 {name=l99 lab=BIASP}
+C {lab_pin.sym} 1260 600 0 1 {name=l100 lab=VDDA}
+T {PMOS diode, 2.5 uA} 1220 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 600 0 0 {name=MP2 l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=5.44p ad=5.44p ps=32.7u pd=32.7u}
+C {lab_pin.sym} 1520 570 0 1 {name=l101 lab=VDDA}
+C {lab_pin.sym} 1480 600 0 0 {name=l102 lab=BIASP}
+C {lab_pin.sym} 1520 630 0 1 {name=l103 lab=CASN}
+C {lab_pin.sym} 1520 600 0 1 {name=l104 lab=VDDA}
+T {2.5 uA into replica stack, wide for headroom} 1480 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 600 0 0 {name=MN6 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1780 570 0 1 {name=l105 lab=CASN}
+C {lab_pin.sym} 1740 600 0 0 {name=l106 lab=CASN}
+C {lab_pin.sym} 1780 630 0 1 {name=l107 lab=REPL}
+C {lab_pin.sym} 1780 600 0 1 {name=l108 lab=VSS}
+T {replica of MN7 at its density} 1740 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2020 600 0 0 {name=Q6a model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 2040 570 0 1 {name=l109 lab=REPL}
+C {lab_pin.sym} 2000 600 0 0 {name=l110 lab=REPL}
+C {lab_pin.sym} 2040 630 0 1 {name=l111 lab=REPM}
+C {lab_pin.sym} 2040 600 0 1 {name=l112 lab=VSS}
+T {replica diode, C3 tracks ITRI} 2000 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2280 600 0 0 {name=Q6b model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 2300 570 0 1 {name=l113 lab=REPL}
+C {lab_pin.sym} 2260 600 0 0 {name=l114 lab=REPL}
+C {lab_pin.sym} 2300 630 0 1 {name=l115 lab=REPM}
+C {lab_pin.sym} 2300 600 0 1 {name=l116 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2540 600 0 0 {name=Q6c model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 2560 570 0 1 {name=l117 lab=REPL}
+C {lab_pin.sym} 2520 600 0 0 {name=l118 lab=REPL}
+C {lab_pin.sym} 2560 630 0 1 {name=l119 lab=REPM}
+C {lab_pin.sym} 2560 600 0 1 {name=l120 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 200 800 0 0 {name=Q6d model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 220 770 0 1 {name=l121 lab=REPL}
+C {lab_pin.sym} 180 800 0 0 {name=l122 lab=REPL}
+C {lab_pin.sym} 220 830 0 1 {name=l123 lab=REPM}
+C {lab_pin.sym} 220 800 0 1 {name=l124 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 460 800 0 0 {name=Q7a model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 480 770 0 1 {name=l125 lab=REPM}
+C {lab_pin.sym} 440 800 0 0 {name=l126 lab=REPM}
+C {lab_pin.sym} 480 830 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} 480 800 0 1 {name=l128 lab=VSS}
+T {replica diode} 440 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 720 800 0 0 {name=Q7b model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 740 770 0 1 {name=l129 lab=REPM}
+C {lab_pin.sym} 700 800 0 0 {name=l130 lab=REPM}
+C {lab_pin.sym} 740 830 0 1 {name=l131 lab=VSS}
+C {lab_pin.sym} 740 800 0 1 {name=l132 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 980 800 0 0 {name=Q7c model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 1000 770 0 1 {name=l133 lab=REPM}
+C {lab_pin.sym} 960 800 0 0 {name=l134 lab=REPM}
+C {lab_pin.sym} 1000 830 0 1 {name=l135 lab=VSS}
+C {lab_pin.sym} 1000 800 0 1 {name=l136 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1240 800 0 0 {name=Q7d model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 1260 770 0 1 {name=l137 lab=REPM}
+C {lab_pin.sym} 1220 800 0 0 {name=l138 lab=REPM}
+C {lab_pin.sym} 1260 830 0 1 {name=l139 lab=VSS}
+C {lab_pin.sym} 1260 800 0 1 {name=l140 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 800 0 0 {name=MN7 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=2.72p ps=16.7u pd=16.7u}
+C {lab_pin.sym} 1520 770 0 1 {name=l141 lab=SQBUF_O}
+C {lab_pin.sym} 1480 800 0 0 {name=l142 lab=CASN}
+C {lab_pin.sym} 1520 830 0 1 {name=l143 lab=C3}
+C {lab_pin.sym} 1520 800 0 1 {name=l144 lab=VSS}
+T {cascode holds Q3 V_CE near one V_BE} 1480 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 800 0 0 {name=MP4 l=4u w=31.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=10.7p ad=10.7p ps=63.6u pd=63.6u}
+C {lab_pin.sym} 1780 770 0 1 {name=l145 lab=VDDA}
+C {lab_pin.sym} 1740 800 0 0 {name=l146 lab=BIASP}
+C {lab_pin.sym} 1780 830 0 1 {name=l147 lab=SQBUF_O}
+C {lab_pin.sym} 1780 800 0 1 {name=l148 lab=VDDA}
+T {I_B = 5 uA into Q3 collector} 1740 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2020 800 0 0 {name=MN2 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2040 770 0 1 {name=l149 lab=BASE4}
+C {lab_pin.sym} 2000 800 0 0 {name=l150 lab=SQBUF_I}
+C {lab_pin.sym} 2040 830 0 1 {name=l151 lab=VSS}
+C {lab_pin.sym} 2040 800 0 1 {name=l152 lab=VSS}
+T {servo sink, long L lifts its gate above C3} 2000 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2280 800 0 0 {name=CC model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2280 770 0 0 {name=l153 lab=SQBUF_O}
+C {lab_pin.sym} 2280 830 0 0 {name=l154 lab=VSS}
+T {servo compensation, 0.34 pF} 2260 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2540 800 0 0 {name=MP3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2560 770 0 1 {name=l155 lab=VDDA}
+C {lab_pin.sym} 2520 800 0 0 {name=l156 lab=ENH}
+C {lab_pin.sym} 2560 830 0 1 {name=l157 lab=BIASP}
+C {lab_pin.sym} 2560 800 0 1 {name=l158 lab=VDDA}
+T {parks PMOS gates high} 2520 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1000 0 0 {name=MN8 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 220 970 0 1 {name=l159 lab=IUP_SQ}
+C {lab_pin.sym} 180 1000 0 0 {name=l160 lab=ENBH}
+C {lab_pin.sym} 220 1030 0 1 {name=l161 lab=VSS}
+C {lab_pin.sym} 220 1000 0 1 {name=l162 lab=VSS}
+T {parks NMOS gates low} 180 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 1000 0 0 {name=MN9 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 480 970 0 1 {name=l163 lab=CASN}
+C {lab_pin.sym} 440 1000 0 0 {name=l164 lab=ENBH}
+C {lab_pin.sym} 480 1030 0 1 {name=l165 lab=VSS}
+C {lab_pin.sym} 480 1000 0 1 {name=l166 lab=VSS}
+T {parks cascode gate} 440 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1000 0 0 {name=MN10 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 740 970 0 1 {name=l167 lab=C3}
+C {lab_pin.sym} 700 1000 0 0 {name=l168 lab=ENBH}
+C {lab_pin.sym} 740 1030 0 1 {name=l169 lab=VSS}
+C {lab_pin.sym} 740 1000 0 1 {name=l170 lab=VSS}
+T {parks Q3 collector} 700 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 1000 0 0 {name=MN11 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1000 970 0 1 {name=l171 lab=BASE4}
+C {lab_pin.sym} 960 1000 0 0 {name=l172 lab=ENBH}
+C {lab_pin.sym} 1000 1030 0 1 {name=l173 lab=VSS}
+C {lab_pin.sym} 1000 1000 0 1 {name=l174 lab=VSS}
+T {parks output bases} 960 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 1000 0 0 {name=MN13 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1260 970 0 1 {name=l175 lab=SQBUF_O}
+C {lab_pin.sym} 1220 1000 0 0 {name=l176 lab=ENBH}
+C {lab_pin.sym} 1260 1030 0 1 {name=l177 lab=VSS}
+C {lab_pin.sym} 1260 1000 0 1 {name=l178 lab=VSS}
+T {parks servo gate} 1220 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1000 0 0 {name=MN12 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1520 970 0 1 {name=l179 lab=REPL}
+C {lab_pin.sym} 1480 1000 0 0 {name=l180 lab=ENBH}
+C {lab_pin.sym} 1520 1030 0 1 {name=l181 lab=VSS}
+C {lab_pin.sym} 1520 1000 0 1 {name=l182 lab=VSS}
+T {parks replica stack} 1480 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1760 1000 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1760 970 0 0 {name=l183 lab=ITRI}
+C {lab_pin.sym} 1760 1030 0 0 {name=l184 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2020 1000 0 0 {name=C2 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 2020 970 0 0 {name=l185 lab=STACK}
+C {lab_pin.sym} 2020 1030 0 0 {name=l186 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2280 1000 0 0 {name=C3 model=cparasitic C=12f spiceprefix=X}
+C {lab_pin.sym} 2280 970 0 0 {name=l187 lab=BASE4}
+C {lab_pin.sym} 2280 1030 0 0 {name=l188 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2540 1000 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2540 970 0 0 {name=l189 lab=C3}
+C {lab_pin.sym} 2540 1030 0 0 {name=l190 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 200 1200 0 0 {name=C5 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 200 1170 0 0 {name=l191 lab=ISQ1}
+C {lab_pin.sym} 200 1230 0 0 {name=l192 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 460 1200 0 0 {name=C6 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 460 1170 0 0 {name=l193 lab=ISQ2}
+C {lab_pin.sym} 460 1230 0 0 {name=l194 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 720 1200 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 720 1170 0 0 {name=l195 lab=IUP_SQ}
+C {lab_pin.sym} 720 1230 0 0 {name=l196 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 980 1200 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 980 1170 0 0 {name=l197 lab=CASN}
+C {lab_pin.sym} 980 1230 0 0 {name=l198 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1240 1200 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1240 1170 0 0 {name=l199 lab=BIASP}
+C {lab_pin.sym} 1240 1230 0 0 {name=l200 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1500 1200 0 0 {name=C10 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 1500 1170 0 0 {name=l201 lab=SQBUF_O}
+C {lab_pin.sym} 1500 1230 0 0 {name=l202 lab=VSS}
