@@ -1,94 +1,111 @@
-* triangle : tri_osc and wincomp, triangle vertices and frequency
+* triangle : tri_osc and wincomp on ptat_bias, loaded by the squarer
 * ==============================================================================
-* triangle.sp : triangle vertices, turnaround and frequency
+* triangle.sp : triangle vertices, turnaround, symmetry and frequency
 * ==============================================================================
-* Self-heating is off because the npn13G2 stand-in stalls ngspice when I_tri
-* reaches zero at the u = 0 vertex.
-.param hbt_selft=0
+.param hbt_selft=1
 
 * ------------------------------------------------------------------------------
-* Supply and controls
+* Supplies and enable
 * ------------------------------------------------------------------------------
-VDDA   vdda   0  {vdd}
-VENH   enh_s  0  {vdd}
-RENH   enh_s  enh    1k
-VENBH  enbh_s 0  0
-RENBH  enbh_s enbh   1k
-VRDY   rdy_s  0  pwl(0 0 5u 0 5.05u {vdd})
-RRDY   rdy_s  readyh 1k
+VDDA   vdda    0  PWL(0 0 1u {vdd})
+VDDD   vddd    0  PWL(0 0 1u 1.2)
+VENH   enh_s   0  PWL(0 0 2u 0 2.02u {vdd})
+RENH   enh_s   enh     1k
+VENBH  enbh_s  0  PWL(0 0 1u {vdd} 2u {vdd} 2.02u 0)
+RENBH  enbh_s  enbh    1k
 
 * ------------------------------------------------------------------------------
-* Bias currents from ptat_bias
+* Bias
 * ------------------------------------------------------------------------------
-IUN    iun_tri 0       10u
-RUN    iun_tri 0       10meg
-IUP    vdda    iup_tri 10u
-RUP    vdda    iup_tri 10meg
+XBIAS  vdda 0 enh enbh readyh iun_tri iup_tri iup_sq iun_exp izn_vg izp_vg
++      iun_out iup_out core core ptat_bias
+
+* unused outputs into diode loads like their consumers
+XMLEXP iun_exp iun_exp vdda vdda sg13_hv_pmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMLZNV izn_vg  izn_vg  vdda vdda sg13_hv_pmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMLUNO iun_out iun_out vdda vdda sg13_hv_pmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMLZPV izp_vg  izp_vg  0    0    sg13_hv_nmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMLUPO iup_out iup_out 0    0    sg13_hv_nmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
-XOSC vdda 0 enh enbh readyh iun_tri iup_tri ct itri vh vl hold chg vbnc tix tix tih tih tri_osc
-XWIN vdda 0 enh enbh clkh ct vh vl iup_tri hold chg vbnc wincomp
-CCLK clkh 0 50f
+* VSUP carries the supply current of tri_osc and wincomp alone.
+VSUP   vdda vdda_tri 0
+XOSC   vdda_tri 0 enh enbh readyh iun_tri iup_tri ct itri vh vl hold chg vbnc
++      tix tix tih tih tri_osc
+XWIN   vdda_tri 0 enh enbh clkh ct vh vl iup_tri hold chg vbnc wincomp
 
 * ------------------------------------------------------------------------------
-* Squarer input stand-in
+* Loads: clock level shifter and squarer
 * ------------------------------------------------------------------------------
-* squarer.sch is not there yet, so ITRI sees two stacked diode-connected
-* arrays of four unit npn13G2.
-VSENSE itri itri_ld 0
-XQA1 itri_ld itri_ld qmid 0 npn13G2 Nx=1 selft={hbt_selft}
-XQA2 itri_ld itri_ld qmid 0 npn13G2 Nx=1 selft={hbt_selft}
-XQA3 itri_ld itri_ld qmid 0 npn13G2 Nx=1 selft={hbt_selft}
-XQA4 itri_ld itri_ld qmid 0 npn13G2 Nx=1 selft={hbt_selft}
-XQB1 qmid qmid 0 0 npn13G2 Nx=1 selft={hbt_selft}
-XQB2 qmid qmid 0 0 npn13G2 Nx=1 selft={hbt_selft}
-XQB3 qmid qmid 0 0 npn13G2 Nx=1 selft={hbt_selft}
-XQB4 qmid qmid 0 0 npn13G2 Nx=1 selft={hbt_selft}
+XCLK   vddd 0 clkh clkl lvl_down
+CCLKL  clkl 0 20f
+
+VSENSE itri itri_sq 0
+XSQ    vdda 0 enh enbh iup_sq itri_sq isq1 isq2 sqbuf sqbuf squarer
+RSQ1   isq1 sq_ret 1k
+RSQ2   isq2 sq_ret 1k
+VSQ    sq_ret 0 0.75
 
 * ------------------------------------------------------------------------------
-* R_t replica for the ideal peak
+* R_t replica at the same current for the ideal peak
 * ------------------------------------------------------------------------------
-VREP  rep_p 0 1
-XRREP rep_p rep_m 0 rppd w=1u l=96.2u m=1 b=0
-VREPM rep_m 0 0
+VREP   rep_p 0 0.5
+XRREP  rep_p rep_m 0 rppd w=1u l=96.2u m=1 b=0
+VREPM  rep_m 0 0
 
-.tran 20n 24u
+* Start from zero with the supplies (uic), because the operating point fails
+* on the bias core's npn13G2 with self-heating on.
+.option itl4=200
+.tran 5n 96u uic
 .control
 set num_threads=1
+save v(readyh) v(clkh) v(chg) v(vh) v(vl) v(xosc.cp) v(xosc.x) v(itri) i(vsense) i(vsup) i(vrepm)
 run
-meas tran t1 when v(clkh)=1.5 rise=1
-meas tran t2 when v(clkh)=1.5 rise=2
-meas tran t0 when v(clkh)=1.5 rise=1
-meas tran tfirst_us when v(clkh)=1.5 cross=1
-meas tran vcmax max v(xosc.cp) from=t1 to=t2
-meas tran vcmin min v(xosc.cp) from=t1 to=t2
-meas tran vhtop avg v(vh) from=t1 to=t2
-meas tran vlavg avg v(vl) from=t1 to=t2
-meas tran vhmax max v(vh) from=t1 to=t2
-meas tran vlmin min v(vl) from=t1 to=t2
-meas tran itmax max i(vsense) from=t1 to=t2
-meas tran itmin min i(vsense) from=t1 to=t2
-meas tran idd avg i(vdda) from=t1 to=t2
-let rt = 1/abs(i(vrep)[0])
-let tper = t2 - t1
+
+* ------------------------------------------------------------------------------
+* Five whole periods from the second clock edge after READYH
+* ------------------------------------------------------------------------------
+meas tran tready when v(readyh)=1.5 rise=1
+meas tran tfirst when v(clkh)=1.5 rise=1 td=$&tready
+meas tran t1 when v(clkh)=1.5 rise=2 td=$&tready
+meas tran t6 when v(clkh)=1.5 rise=7 td=$&tready
+meas tran tdown5 when v(clkh)=1.5 fall=5 td=$&t1
+
+meas tran vcmax max v(xosc.cp) from=$&t1 to=$&t6
+meas tran vcmin min v(xosc.cp) from=$&t1 to=$&t6
+meas tran vhavg avg v(vh) from=$&t1 to=$&t6
+meas tran vlavg avg v(vl) from=$&t1 to=$&t6
+meas tran vhmin min v(vh) from=$&t1 to=$&t6
+meas tran vlmin min v(vl) from=$&t1 to=$&t6
+meas tran itmax max i(vsense) from=$&t1 to=$&t6
+meas tran itmin min i(vsense) from=$&t1 to=$&t6
+meas tran isup avg i(vsup) from=$&t1 to=$&t6
+meas tran irep avg i(vrepm) from=$&t1 to=$&t6
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+let tper = (t6 - t1)/5
+let dv = vhavg - vlavg
+let ipeak = dv*abs(irep)/0.5
+let slope = 2*dv/tper
 let freq_khz = 1e-3/tper
-let dv = vhtop - vlavg
-let slope = 2*(vcmax - vcmin)/tper
-let tri_bottom_pct = 100*(vhtop - vcmax)/dv
-let tri_top_pct = 100*itmax*rt/dv - 100
-let top_ns = 1e9*(vcmax - vhtop)/slope
-let bottom_ns = 1e9*(vlavg - vcmin)/slope
-let turnaround_ns = 0.5*(abs(top_ns) + abs(bottom_ns) + abs(abs(top_ns) - abs(bottom_ns)))
-let first_edge_us = 1e6*(t0 - 5.05e-6)
-let half_period_us = 0.5e6*tper
+let tri_bottom_pct = 100*itmin/ipeak
+let tri_top_pct = 100*(itmax/ipeak - 1)
 let itri_min_na = 1e9*itmin
 let itri_max_ua = 1e6*itmax
-let supply_ua = -1e6*idd
+let top_ns = 1e9*(vcmax - vhavg)/slope
+let bottom_ns = 1e9*(vlavg - vcmin)/slope
+let turnaround_ns = max(abs(top_ns), abs(bottom_ns))
+let thigh = tdown5 - t1 - 4*tper
+let asym_pct = 100*(2*thigh - tper)/(0.5*tper)
+let first_edge_us = 1e6*(tfirst - tready)
 let window_mv = 1e3*dv
-let glitch_mv = 1e3*max(vhmax - vhtop, vlavg - vlmin)
-print freq_khz tri_bottom_pct tri_top_pct turnaround_ns top_ns bottom_ns
-print first_edge_us half_period_us itri_min_na itri_max_ua window_mv glitch_mv supply_ua
+let glitch_mv = 1e3*max(vhavg - vhmin, vlavg - vlmin)
+let supply_ua = 1e6*isup
+print freq_khz tri_bottom_pct tri_top_pct itri_min_na itri_max_ua turnaround_ns top_ns bottom_ns
+print asym_pct first_edge_us window_mv glitch_mv supply_ua
 .endc
 .end

@@ -57,10 +57,10 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=MPC l=2u w=4u ng=1 m=1 model=sg1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 2420 -30 0 1 {name=l25 lab=VDDA}
-C {lab_pin.sym} 2380 0 0 0 {name=l26 lab=IUN_TRI}
+C {lab_pin.sym} 2380 0 0 0 {name=l26 lab=VBP}
 C {lab_pin.sym} 2420 30 0 1 {name=l27 lab=PC1}
 C {lab_pin.sym} 2420 0 0 1 {name=l28 lab=VDDA}
-T {unit, I_C = I_U/10} 2440 50 0 0 0.2 0.2 {}
+T {unit, copies the local 2 uA diode} 2440 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 0 0 0 {name=MPCC l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -101,10 +101,10 @@ C {lab_pin.sym} 1180 300 0 0 {name=l46 lab=IUP_TRI}
 C {lab_pin.sym} 1220 330 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1220 300 0 1 {name=l48 lab=VSS}
 T {unit, I_C = I_U/10} 1240 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 300 0 0 {name=RZ w=1u l=59.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 300 0 0 {name=RZ w=1u l=40.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 270 0 0 {name=l49 lab=CT}
 C {lab_pin.sym} 1600 330 0 0 {name=l50 lab=CP}
-T {R_z C_T = 155 ns lead} 1640 350 0 0 0.2 0.2 {}
+T {R_z = 10.6 kohm, lead covers t_d less the X loop lag} 1640 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 300 0 0 {name=CTM model=cap_cmim w=83.5u l=83.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 270 0 0 {name=l51 lab=CP}
 C {lab_pin.sym} 2000 330 0 0 {name=l52 lab=VSS}
@@ -269,14 +269,14 @@ C {lab_pin.sym} 380 1200 0 0 {name=l130 lab=O1A}
 C {lab_pin.sym} 420 1230 0 1 {name=l131 lab=O1}
 C {lab_pin.sym} 420 1200 0 1 {name=l132 lab=VDDA}
 T {load, two units} 440 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1200 0 0 {name=MP2 l=4u w=2u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 1200 0 0 {name=MP2 l=4u w=2u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 820 1170 0 1 {name=l133 lab=VDDA}
 C {lab_pin.sym} 780 1200 0 0 {name=l134 lab=O1}
 C {lab_pin.sym} 820 1230 0 1 {name=l135 lab=TIX_O}
 C {lab_pin.sym} 820 1200 0 1 {name=l136 lab=VDDA}
-T {eight loads, 8 uA second stage} 840 1250 0 0 0.2 0.2 {}
+T {four loads, 2 uA per unit as MP1B} 840 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1200 0 0 {name=MN2 l=2u w=4u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -285,14 +285,14 @@ C {lab_pin.sym} 1180 1200 0 0 {name=l138 lab=IUP_TRI}
 C {lab_pin.sym} 1220 1230 0 1 {name=l139 lab=VSS}
 C {lab_pin.sym} 1220 1200 0 1 {name=l140 lab=VSS}
 T {eight units, 8 uA} 1240 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1200 0 0 {name=CC1 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 1200 0 0 {name=CC1 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 1170 0 0 {name=l141 lab=CN1}
 C {lab_pin.sym} 1600 1230 0 0 {name=l142 lab=O1}
-T {Miller 0.5 pF} 1640 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 1200 0 0 {name=RN1 w=1u l=57.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {Miller 1 pF for 60 deg at u = 1} 1640 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 1200 0 0 {name=RN1 w=1u l=115u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 1170 0 0 {name=l143 lab=TIX_O}
 C {lab_pin.sym} 2000 1230 0 0 {name=l144 lab=CN1}
-T {15 kohm nulling, zero near 20 MHz} 2040 1250 0 0 0.2 0.2 {}
+T {30 kohm nulling, LHP zero near 7 MHz} 2040 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1200 0 0 {name=MPT l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.8p ad=6.8p ps=40.68u pd=40.68u}
@@ -310,7 +310,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 20 1470 0 1 {name=l151 lab=VDDA}
 C {lab_pin.sym} -20 1500 0 0 {name=l152 lab=IUN_TRI}
-C {lab_pin.sym} 20 1530 0 1 {name=l153 lab=X}
+C {lab_pin.sym} 20 1530 0 1 {name=l153 lab=PS1}
 C {lab_pin.sym} 20 1500 0 1 {name=l154 lab=VDDA}
 T {unit, 1 uA standing current} 40 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 1500 0 0 {name=MNSC l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
@@ -321,14 +321,14 @@ C {lab_pin.sym} 380 1500 0 0 {name=l156 lab=VBNC}
 C {lab_pin.sym} 420 1530 0 1 {name=l157 lab=NS1}
 C {lab_pin.sym} 420 1500 0 1 {name=l158 lab=VSS}
 T {cascode for exact removal} 440 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1500 0 0 {name=MNS l=2.15u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1500 0 0 {name=MNS l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 820 1470 0 1 {name=l159 lab=NS1}
-C {lab_pin.sym} 780 1500 0 0 {name=l160 lab=IUP_TRI}
+C {lab_pin.sym} 780 1500 0 0 {name=l160 lab=NSD}
 C {lab_pin.sym} 820 1530 0 1 {name=l161 lab=VSS}
 C {lab_pin.sym} 820 1500 0 1 {name=l162 lab=VSS}
-T {unit, long by 7 % for a small pedestal} 840 1550 0 0 0.2 0.2 {}
+T {copy of the replica diode} 840 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 1500 0 0 {name=RA w=0.5u l=303.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1470 0 0 {name=l163 lab=VDDA}
 C {lab_pin.sym} 1200 1530 0 0 {name=l164 lab=REFH}
@@ -469,6 +469,99 @@ C {lab_pin.sym} 1200 2430 0 0 {name=l236 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1600 2400 0 0 {name=CW12 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1600 2370 0 0 {name=l237 lab=HOLD}
 C {lab_pin.sym} 1600 2430 0 0 {name=l238 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2700 0 0 {name=MPSC l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 20 2670 0 1 {name=l9001 lab=PS1}
+C {lab_pin.sym} -20 2700 0 0 {name=l9002 lab=VBPC}
+C {lab_pin.sym} 20 2730 0 1 {name=l9003 lab=X}
+C {lab_pin.sym} 20 2700 0 1 {name=l9004 lab=VDDA}
+T {cascode, X stays below V_H} 40 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 2700 0 0 {name=MPS2 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 420 2670 0 1 {name=l9005 lab=VDDA}
+C {lab_pin.sym} 380 2700 0 0 {name=l9006 lab=IUN_TRI}
+C {lab_pin.sym} 420 2730 0 1 {name=l9007 lab=PS2}
+C {lab_pin.sym} 420 2700 0 1 {name=l9008 lab=VDDA}
+T {replica of MPS} 440 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 2700 0 0 {name=MPS2C l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 820 2670 0 1 {name=l9009 lab=PS2}
+C {lab_pin.sym} 780 2700 0 0 {name=l9010 lab=VBPC}
+C {lab_pin.sym} 820 2730 0 1 {name=l9011 lab=NSD}
+C {lab_pin.sym} 820 2700 0 1 {name=l9012 lab=VDDA}
+T {replica cascode} 840 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2700 0 0 {name=MNSDC l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1220 2670 0 1 {name=l9013 lab=NSD}
+C {lab_pin.sym} 1180 2700 0 0 {name=l9014 lab=VBNC}
+C {lab_pin.sym} 1220 2730 0 1 {name=l9015 lab=NSD1}
+C {lab_pin.sym} 1220 2700 0 1 {name=l9016 lab=VSS}
+T {cascode as MNSC} 1240 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2700 0 0 {name=MNSD l=2u w=4.06u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.3804p ad=1.3804p ps=8.8u pd=8.8u}
+C {lab_pin.sym} 1620 2670 0 1 {name=l9017 lab=NSD1}
+C {lab_pin.sym} 1580 2700 0 0 {name=l9018 lab=NSD}
+C {lab_pin.sym} 1620 2730 0 1 {name=l9019 lab=VSS}
+C {lab_pin.sym} 1620 2700 0 1 {name=l9020 lab=VSS}
+T {1.5 % wide, 15 nA pedestal} 1640 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2700 0 0 {name=MNPSD l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2020 2670 0 1 {name=l9021 lab=NSD}
+C {lab_pin.sym} 1980 2700 0 0 {name=l9022 lab=ENBH}
+C {lab_pin.sym} 2020 2730 0 1 {name=l9023 lab=VSS}
+C {lab_pin.sym} 2020 2700 0 1 {name=l9024 lab=VSS}
+T {park} 2040 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 2700 0 0 {name=CREF model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 2670 0 0 {name=l9001 lab=REFH}
+C {lab_pin.sym} 2400 2730 0 0 {name=l9002 lab=VSS}
+T {2 pF, 350 ns on the V_H reference} 2440 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3000 0 0 {name=MNP l=2u w=4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 20 2970 0 1 {name=l9001 lab=NP1}
+C {lab_pin.sym} -20 3000 0 0 {name=l9002 lab=IUP_TRI}
+C {lab_pin.sym} 20 3030 0 1 {name=l9003 lab=VSS}
+C {lab_pin.sym} 20 3000 0 1 {name=l9004 lab=VSS}
+T {two units as MNC, 2 uA} 40 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 3000 0 0 {name=MNPC l=2u w=4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 420 2970 0 1 {name=l9005 lab=VBP}
+C {lab_pin.sym} 380 3000 0 0 {name=l9006 lab=VBNC}
+C {lab_pin.sym} 420 3030 0 1 {name=l9007 lab=NP1}
+C {lab_pin.sym} 420 3000 0 1 {name=l9008 lab=VSS}
+T {cascode as MNCC} 440 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 3000 0 0 {name=MPRL l=2u w=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 820 2970 0 1 {name=l9009 lab=VDDA}
+C {lab_pin.sym} 780 3000 0 0 {name=l9010 lab=VBP}
+C {lab_pin.sym} 820 3030 0 1 {name=l9011 lab=PR1}
+C {lab_pin.sym} 820 3000 0 1 {name=l9012 lab=VDDA}
+T {two units as MPC} 840 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 3000 0 0 {name=MPRLC l=2u w=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1220 2970 0 1 {name=l9013 lab=PR1}
+C {lab_pin.sym} 1180 3000 0 0 {name=l9014 lab=VBPC}
+C {lab_pin.sym} 1220 3030 0 1 {name=l9015 lab=VBP}
+C {lab_pin.sym} 1220 3000 0 1 {name=l9016 lab=VDDA}
+T {cascode as MPCC} 1240 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 3000 0 0 {name=MPPBL l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1620 2970 0 1 {name=l9017 lab=VDDA}
+C {lab_pin.sym} 1580 3000 0 0 {name=l9018 lab=ENH}
+C {lab_pin.sym} 1620 3030 0 1 {name=l9019 lab=VBP}
+C {lab_pin.sym} 1620 3000 0 1 {name=l9020 lab=VDDA}
+T {park} 1640 3050 0 0 0.2 0.2 {}
+T {The charge source copies the discharge reference through a local PMOS diode, so the ramps match without relying on the two bias outputs agreeing.} 0 3100 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -260 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -220 0 0 {name=p3 lab=ENH}

@@ -53,7 +53,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2800 0 0 0 {name=MHT l=2u w=4u ng=1 m=4 model=sg1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 2820 -30 0 1 {name=l23 lab=HT}
-C {lab_pin.sym} 2780 0 0 0 {name=l24 lab=VBN}
+C {lab_pin.sym} 2780 0 0 0 {name=l24 lab=VBNF}
 C {lab_pin.sym} 2820 30 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} 2820 0 0 1 {name=l26 lab=VSS}
 T {four units, 4 uA tail for a short delay} 2840 50 0 0 0.2 0.2 {}
@@ -85,7 +85,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1200 300 0 0 {name=MNHS l=2u w=4u ng=1 m=4 model=
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 1220 270 0 1 {name=l39 lab=HS}
-C {lab_pin.sym} 1180 300 0 0 {name=l40 lab=VBN}
+C {lab_pin.sym} 1180 300 0 0 {name=l40 lab=VBNF}
 C {lab_pin.sym} 1220 330 0 1 {name=l41 lab=VSS}
 C {lab_pin.sym} 1220 300 0 1 {name=l42 lab=VSS}
 T {four units, 4 uA} 1240 350 0 0 0.2 0.2 {}
@@ -157,7 +157,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1600 600 0 0 {name=MLT l=2u w=4u ng=1 m=4 model=s
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 1620 570 0 1 {name=l75 lab=LT}
-C {lab_pin.sym} 1580 600 0 0 {name=l76 lab=VBN}
+C {lab_pin.sym} 1580 600 0 0 {name=l76 lab=VBNF}
 C {lab_pin.sym} 1620 630 0 1 {name=l77 lab=VSS}
 C {lab_pin.sym} 1620 600 0 1 {name=l78 lab=VSS}
 T {four units, 4 uA tail for a short delay} 1640 650 0 0 0.2 0.2 {}
@@ -189,7 +189,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MNLS l=2u w=4u ng=1 m=4 model=sg1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 20 870 0 1 {name=l91 lab=LS}
-C {lab_pin.sym} -20 900 0 0 {name=l92 lab=VBN}
+C {lab_pin.sym} -20 900 0 0 {name=l92 lab=VBNF}
 C {lab_pin.sym} 20 930 0 1 {name=l93 lab=VSS}
 C {lab_pin.sym} 20 900 0 1 {name=l94 lab=VSS}
 T {four units, 4 uA} 40 950 0 0 0.2 0.2 {}
@@ -396,6 +396,35 @@ C {lab_pin.sym} 2400 1830 0 0 {name=l198 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2800 1800 0 0 {name=CW9 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 2800 1770 0 0 {name=l199 lab=CLKH}
 C {lab_pin.sym} 2800 1830 0 0 {name=l200 lab=VSS}
+C {sg13g2_pr/rppd.sym} 0 2100 0 0 {name=RBF w=0.5u l=192u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2070 0 0 {name=l9025 lab=VBN}
+C {lab_pin.sym} 0 2130 0 0 {name=l9026 lab=VBNF}
+T {100 kohm, keeps kick off VBN} 40 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 2100 0 0 {name=CBF model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 2070 0 0 {name=l9027 lab=VBNF}
+C {lab_pin.sym} 400 2130 0 0 {name=l9028 lab=VSS}
+T {1 pF, 100 ns filter} 440 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 2100 0 0 {name=CW10 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 800 2070 0 0 {name=l9001 lab=HSB}
+C {lab_pin.sym} 800 2130 0 0 {name=l9002 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 2100 0 0 {name=CW11 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1200 2070 0 0 {name=l9003 lab=LSB}
+C {lab_pin.sym} 1200 2130 0 0 {name=l9004 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1600 2100 0 0 {name=CW12 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1600 2070 0 0 {name=l9005 lab=SET}
+C {lab_pin.sym} 1600 2130 0 0 {name=l9006 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 2100 0 0 {name=CW13 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2000 2070 0 0 {name=l9007 lab=RST}
+C {lab_pin.sym} 2000 2130 0 0 {name=l9008 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2400 2100 0 0 {name=CW14 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2400 2070 0 0 {name=l9009 lab=QN}
+C {lab_pin.sym} 2400 2130 0 0 {name=l9010 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2800 2100 0 0 {name=CW15 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2800 2070 0 0 {name=l9011 lab=QB}
+C {lab_pin.sym} 2800 2130 0 0 {name=l9012 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3200 2100 0 0 {name=CW16 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3200 2070 0 0 {name=l9013 lab=CKB}
+C {lab_pin.sym} 3200 2130 0 0 {name=l9014 lab=VSS}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -260 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -220 0 0 {name=p3 lab=ENH}
