@@ -30,14 +30,14 @@ C {lab_pin.sym} 440 200 0 0 {name=l6 lab=IUN_EXP}
 C {lab_pin.sym} 480 230 0 1 {name=l7 lab=EXPBUF_O}
 C {lab_pin.sym} 480 200 0 1 {name=l8 lab=VDDA}
 T {I_E = 100 uA, ten copies, trimmed for drain bias} 440 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 200 0 0 {name=MN1 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 200 0 0 {name=MN1 l=1u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8p ad=6.8p ps=40.7u pd=40.7u}
+as=13.6p ad=13.6p ps=80.7u pd=80.7u}
 C {lab_pin.sym} 740 170 0 1 {name=l9 lab=EXPBUF_O}
 C {lab_pin.sym} 700 200 0 0 {name=l10 lab=CASN}
 C {lab_pin.sym} 740 230 0 1 {name=l11 lab=CREF}
 C {lab_pin.sym} 740 200 0 1 {name=l12 lab=VSS}
-T {cascode on reference collector} 700 245 0 0 0.2 0.2 {}
+T {cascode on reference collector, wide for a low V_GS} 700 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 980 200 0 0 {name=QRa model=npn13G2 spiceprefix=X Nx=1
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
 C {lab_pin.sym} 1000 170 0 1 {name=l13 lab=CREF}
@@ -79,10 +79,10 @@ C {sg13g2_pr/rppd.sym} 2540 200 0 0 {name=RZ w=2e-6 l=2.04e-6 model=rppd body=VS
 C {lab_pin.sym} 2540 170 0 0 {name=l35 lab=EXPBUF_O}
 C {lab_pin.sym} 2540 230 0 0 {name=l36 lab=COMP}
 T {300 ohm, zero near 120 MHz} 2520 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=RA w=4e-6 l=5.62e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=RA w=4e-6 l=5.43e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 370 0 0 {name=l37 lab=BREF}
 C {lab_pin.sym} 200 430 0 0 {name=l38 lab=ISQ1}
-T {R_A = 382 ohm, 368 ohm plus the emitter resistance of QO} 180 445 0 0 0.2 0.2 {}
+T {R_A = 370 ohm, set so that the coil current fits E_p = 1.14} 180 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 460 400 0 0 {name=QOa model=npn13G2 spiceprefix=X Nx=1
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
 C {lab_pin.sym} 480 370 0 1 {name=l39 lab=COUT}
@@ -108,46 +108,30 @@ C {lab_pin.sym} 1260 370 0 1 {name=l51 lab=COUT}
 C {lab_pin.sym} 1220 400 0 0 {name=l52 lab=ISQ1}
 C {lab_pin.sym} 1260 430 0 1 {name=l53 lab=VSS}
 C {lab_pin.sym} 1260 400 0 1 {name=l54 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 400 0 0 {name=MN3 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 400 0 0 {name=MN3 l=1u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8p ad=6.8p ps=40.7u pd=40.7u}
+as=13.6p ad=13.6p ps=80.7u pd=80.7u}
 C {lab_pin.sym} 1520 370 0 1 {name=l55 lab=ISUM}
 C {lab_pin.sym} 1480 400 0 0 {name=l56 lab=CASN}
 C {lab_pin.sym} 1520 430 0 1 {name=l57 lab=COUT}
 C {lab_pin.sym} 1520 400 0 1 {name=l58 lab=VSS}
-T {cascode into ISUM} 1480 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 400 0 0 {name=MP3 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+T {cascode into ISUM, wide for a low V_GS} 1480 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 400 0 0 {name=MP3 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.7u pd=20.7u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 1780 370 0 1 {name=l59 lab=VDDA}
 C {lab_pin.sym} 1740 400 0 0 {name=l60 lab=IUN_EXP}
 C {lab_pin.sym} 1780 430 0 1 {name=l61 lab=CASN}
 C {lab_pin.sym} 1780 400 0 1 {name=l62 lab=VDDA}
-T {10 uA into bias stack} 1740 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 400 0 0 {name=MN4 l=4u w=11u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.74p ad=3.74p ps=22.7u pd=22.7u}
-C {lab_pin.sym} 2040 370 0 1 {name=l63 lab=CASN}
-C {lab_pin.sym} 2000 400 0 0 {name=l64 lab=CASN}
-C {lab_pin.sym} 2040 430 0 1 {name=l65 lab=BIASN}
-C {lab_pin.sym} 2040 400 0 1 {name=l66 lab=VSS}
-T {upper diode sets cascode gate, QO V_CE below 1.3 V} 2000 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2280 400 0 0 {name=MN5 l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.7u pd=16.7u}
-C {lab_pin.sym} 2300 370 0 1 {name=l67 lab=BIASN}
-C {lab_pin.sym} 2260 400 0 0 {name=l68 lab=BIASN}
-C {lab_pin.sym} 2300 430 0 1 {name=l69 lab=VSS}
-C {lab_pin.sym} 2300 400 0 1 {name=l70 lab=VSS}
-T {NMOS reference diode, 10 uA} 2260 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2540 400 0 0 {name=MN6 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+T {2 uA into the cascode bias diode} 1740 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2020 400 0 0 {name=MN4 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {lab_pin.sym} 2560 370 0 1 {name=l71 lab=BREF}
-C {lab_pin.sym} 2520 400 0 0 {name=l72 lab=BIASN}
-C {lab_pin.sym} 2560 430 0 1 {name=l73 lab=VSS}
-C {lab_pin.sym} 2560 400 0 1 {name=l74 lab=VSS}
-T {follower standing current, 5 uA} 2520 445 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2040 370 0 1 {name=l63 lab=CASN}
+C {lab_pin.sym} 2000 400 0 0 {name=l64 lab=CASN}
+C {lab_pin.sym} 2040 430 0 1 {name=l65 lab=BREF}
+C {lab_pin.sym} 2040 400 0 1 {name=l66 lab=VSS}
+T {cascode gate one V_GS above the bases, wide so that the bias overshoot at wake-up keeps QR and QO below 1.3 V} 2000 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 600 0 0 {name=MP4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -164,14 +148,6 @@ C {lab_pin.sym} 440 600 0 0 {name=l80 lab=ENBH}
 C {lab_pin.sym} 480 630 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 480 600 0 1 {name=l82 lab=VSS}
 T {parks cascode gates} 440 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 600 0 0 {name=MN8 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 740 570 0 1 {name=l83 lab=BIASN}
-C {lab_pin.sym} 700 600 0 0 {name=l84 lab=ENBH}
-C {lab_pin.sym} 740 630 0 1 {name=l85 lab=VSS}
-C {lab_pin.sym} 740 600 0 1 {name=l86 lab=VSS}
-T {parks NMOS gates} 700 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 980 600 0 0 {name=MN9 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -231,6 +207,3 @@ C {lab_pin.sym} 1240 830 0 0 {name=l118 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1500 800 0 0 {name=C9 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1500 770 0 0 {name=l119 lab=IUN_EXP}
 C {lab_pin.sym} 1500 830 0 0 {name=l120 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1760 800 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1760 770 0 0 {name=l121 lab=BIASN}
-C {lab_pin.sym} 1760 830 0 0 {name=l122 lab=VSS}

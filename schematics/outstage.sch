@@ -42,7 +42,7 @@ C {lab_pin.sym} 1300 -30 0 1 {name=l13 lab=VDDA}
 C {lab_pin.sym} 1260 0 0 0 {name=l14 lab=IUN_OUT}
 C {lab_pin.sym} 1300 30 0 1 {name=l15 lab=ISUM}
 C {lab_pin.sym} 1300 0 0 1 {name=l16 lab=VDDA}
-T {28 units, 56 uA against 55.8 uA} 1320 40 0 0 0.2 0.2 {}
+T {27 units, 54 uA, trough above 0.1 I_E} 1320 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=MD l=0.5u w=4u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -88,41 +88,41 @@ C {sg13g2_pr/cap_cpara.sym} 1280 280 0 0 {name=CW6 model=cparasitic C=50f spicep
 C {lab_pin.sym} 1280 250 0 0 {name=l39 lab=IOUT}
 C {lab_pin.sym} 1280 310 0 0 {name=l40 lab=VSS}
 T {route to the pad} 1320 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 280 0 0 {name=RBP w=0.5e-6 l=67e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 280 0 0 {name=RBP w=0.5e-6 l=336e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 250 0 0 {name=l41 lab=VDDA}
 C {lab_pin.sym} 1600 310 0 0 {name=l42 lab=SBP}
-T {35 kohm at I_U, the 0.35 V drain margin of MD and MO} 1640 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1920 280 0 0 {name=MBP l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+T {175 kohm at 2 uA, the 0.35 V drain margin of MD and MO} 1640 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 280 0 0 {name=MBP l=0.5u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+as=0.544p ad=0.544p ps=3.88u pd=3.88u}
 C {lab_pin.sym} 1940 250 0 1 {name=l43 lab=SBP}
 C {lab_pin.sym} 1900 280 0 0 {name=l44 lab=VCP}
 C {lab_pin.sym} 1940 310 0 1 {name=l45 lab=VCP}
 C {lab_pin.sym} 1940 280 0 1 {name=l46 lab=SBP}
-T {replica of one MCD unit} 1960 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 280 0 0 {name=MBPN l=2u w=10u ng=1 m=5 model=sg13_hv_nmos spiceprefix=X
+T {replica of one MCD unit at a fifth of its width} 1960 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 280 0 0 {name=MBPN l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
 C {lab_pin.sym} 2260 250 0 1 {name=l47 lab=VCP}
 C {lab_pin.sym} 2220 280 0 0 {name=l48 lab=IUP_OUT}
 C {lab_pin.sym} 2260 310 0 1 {name=l49 lab=VSS}
 C {lab_pin.sym} 2260 280 0 1 {name=l50 lab=VSS}
-T {10 uA} 2280 320 0 0 0.2 0.2 {}
+T {2 uA} 2280 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 560 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 0 530 0 0 {name=l51 lab=VCP}
 C {lab_pin.sym} 0 590 0 0 {name=l52 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 320 560 0 0 {name=CW10 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 320 530 0 0 {name=l53 lab=SBP}
 C {lab_pin.sym} 320 590 0 0 {name=l54 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 560 0 0 {name=MS l=2u w=10u ng=1 m=82 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 560 0 0 {name=MS l=2u w=10u ng=1 m=93 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
 C {lab_pin.sym} 660 530 0 1 {name=l55 lab=SN}
 C {lab_pin.sym} 620 560 0 0 {name=l56 lab=IUP_OUT}
 C {lab_pin.sym} 660 590 0 1 {name=l57 lab=VSS}
 C {lab_pin.sym} 660 560 0 1 {name=l58 lab=VSS}
-T {16.4 x I_U = 164 uA, the mean of the mirror output} 680 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 560 0 0 {name=MCS l=1u w=10u ng=1 m=41 model=sg13_hv_nmos spiceprefix=X
+T {18.6 x I_U = 186 uA, the mean of the mirror output} 680 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 560 0 0 {name=MCS l=1u w=10u ng=1 m=47 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
 C {lab_pin.sym} 980 530 0 1 {name=l59 lab=IOUT}
@@ -130,22 +130,22 @@ C {lab_pin.sym} 940 560 0 0 {name=l60 lab=VCN}
 C {lab_pin.sym} 980 590 0 1 {name=l61 lab=SN}
 C {lab_pin.sym} 980 560 0 1 {name=l62 lab=VSS}
 T {cascode, 4 uA per unit} 1000 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 560 0 0 {name=MBNP l=8u w=8u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 560 0 0 {name=MBNP l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 1300 530 0 1 {name=l63 lab=VDDA}
 C {lab_pin.sym} 1260 560 0 0 {name=l64 lab=IUN_OUT}
 C {lab_pin.sym} 1300 590 0 1 {name=l65 lab=VCN}
 C {lab_pin.sym} 1300 560 0 1 {name=l66 lab=VDDA}
-T {10 uA} 1320 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 560 0 0 {name=MBN l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+T {1 uA, half a unit} 1320 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 560 0 0 {name=MBN l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1620 530 0 1 {name=l67 lab=VCN}
 C {lab_pin.sym} 1580 560 0 0 {name=l68 lab=VCN}
 C {lab_pin.sym} 1620 590 0 1 {name=l69 lab=VSS}
 C {lab_pin.sym} 1620 560 0 1 {name=l70 lab=VSS}
-T {sets V_DS of MS near 0.45 V} 1640 600 0 0 0.2 0.2 {}
+T {long, sets V_DS of MS near 0.45 V at 1 uA} 1640 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1920 560 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1920 530 0 0 {name=l71 lab=SN}
 C {lab_pin.sym} 1920 590 0 0 {name=l72 lab=VSS}

@@ -188,14 +188,14 @@ C {lab_pin.sym} 1480 600 0 0 {name=l102 lab=BIASP}
 C {lab_pin.sym} 1520 630 0 1 {name=l103 lab=CASN}
 C {lab_pin.sym} 1520 600 0 1 {name=l104 lab=VDDA}
 T {2.5 uA into replica stack, wide for headroom} 1480 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 600 0 0 {name=MN6 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 600 0 0 {name=MN6 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {lab_pin.sym} 1780 570 0 1 {name=l105 lab=CASN}
 C {lab_pin.sym} 1740 600 0 0 {name=l106 lab=CASN}
 C {lab_pin.sym} 1780 630 0 1 {name=l107 lab=REPL}
 C {lab_pin.sym} 1780 600 0 1 {name=l108 lab=VSS}
-T {replica of MN7 at its density} 1740 645 0 0 0.2 0.2 {}
+T {replica of MN7 at half its density, so C3 sits 30 mV lower and Q3 stays below 1.3 V at wake-up} 1740 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2020 600 0 0 {name=Q6a model=npn13G2 spiceprefix=X Nx=1
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
 C {lab_pin.sym} 2040 570 0 1 {name=l109 lab=REPL}
