@@ -58,7 +58,7 @@ probes: build/probes/vce.spice
 
 build/probes/vce.spice: circuits/ducova.spice scripts/vce_probes.py $(NETLISTS)
 	@mkdir -p $(@D)
-	python3 scripts/vce_probes.py circuits/ducova.spice ducova xdut build/netlist $@
+	python3 scripts/vce_probes.py circuits/ducova.spice ducova_core xdut.xcore build/netlist $@
 
 # ------------------------------------------------------------------------------
 # Simulation and tests

@@ -30,11 +30,11 @@ Vcoil    coil_ret 0 PWL(0 0 1u 1.65)
 
 * The operating point of a parked latch may be metastable, so the current is
 * averaged late in a transient.
-.meas tran idda avg i(vdda) from=15u to=20u
-.meas tran iddd avg i(vddd) from=15u to=20u
-.meas tran idd_na param='-(idda + iddd) * 1e9'
-
 .control
 tran 10n 20u
+meas tran idda avg i(vdda) from=15u to=20u
+meas tran iddd avg i(vddd) from=15u to=20u
+let idd_na = -(idda + iddd) * 1e9
+echo "idd_na = $&idd_na"
 .endc
 .end

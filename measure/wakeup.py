@@ -8,7 +8,8 @@ FILE is a wrdata record (wr_singlescale, wr_vecnames) of time, coil current in A
 VALID in V and EN in V. The amplitude of each whole period between rising
 crossings is (max - min) / 2; a held level has no crossings, so it never counts
 as settled. The final amplitude is the mean of the last two whole periods before
-EN falls again.
+EN falls again. The crossing level is the midpoint of the last quarter of the
+time EN is high.
 """
 import argparse
 import sys
@@ -34,8 +35,12 @@ def measure(time, current, valid, enable, settle):
     disabled = edge(time, enable, logic, enabled, falling=True)
     end = time[-1] if disabled is None else disabled
 
-    running = (time > enabled) & (time < end)
-    level = (current[running].max() + current[running].min()) / 2
+    # Midpoint from the last quarter of the run, so a start-up transient
+    # cannot pull it away from the settled swing
+    tail = (time > end - (end - enabled) / 4) & (time < end)
+    if np.count_nonzero(tail) < 10:
+        raise MeasureError("too few samples while EN is high")
+    level = (current[tail].max() + current[tail].min()) / 2
     edges = rising(time, current, level)
     edges = edges[(edges > enabled) & (edges < end)]
     if len(edges) < 4:

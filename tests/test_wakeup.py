@@ -69,6 +69,20 @@ def test_late_excursion_either_way_counts(tmp_path, capsys, bump):
     assert found["wake_us"] == pytest.approx(67.5, abs=0.1)
 
 
+def test_start_up_spike_does_not_move_the_level(tmp_path, capsys):
+    # a 1 mA spike, ringing out by 25 us, must not hide the settled periods
+    def envelope(time):
+        return 100e-6 * np.ones_like(time)
+
+    path = wake_record(tmp_path, envelope, valid_at=50e-6)
+    time, current, valid, enable = np.loadtxt(path, skiprows=1).T
+    ringing = (time > 15e-6) & (time < 25e-6)
+    current[ringing] += 1e-3 * np.exp(-(time[ringing] - 15e-6) / 2e-6) * np.sin(2 * np.pi * 11e6 * time[ringing])
+    path = write(tmp_path / "spike.txt", ["time", "i", "valid", "en"], time, current, valid, enable)
+    found = figures(path, capsys)
+    assert found["wake_us"] == pytest.approx(17.5, abs=0.1)
+
+
 # Failures
 
 def test_held_level_never_settles(tmp_path, capsys):

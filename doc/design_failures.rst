@@ -1,0 +1,84 @@
+========================
+Ducova design failures
+========================
+
+Each note gives a failure met while the design was built, its cause and
+the fix taken. Figures name the bench and corner that showed them, and all
+of them come from schematic simulation.
+
+1. Compensation weight drifting with temperature
+================================================
+
+The shaper bench fitted c = 0.287 at the slow corner and 0.441 at the fast
+corner against 0.369 at typical. I_sq is PTAT, while I_E was taken from the
+flat current I_Z, so the ratio I_comp / I_E followed absolute temperature.
+I_E, I_sub and the outstage mean sink now come from the PTAT current I_U,
+which makes every current of the shaper a ratio of PTAT currents. The
+amplitude then spreads with V_T / R (design review R6), which the amplitude
+rows hold at every corner.
+
+2. Squarer gain error from output base currents
+===============================================
+
+With a plain follower in the squarer loop, the base currents of the two
+output elements (2 I_sq / beta) flowed through the I_B element and gave a
+square-law error of about 4 % at the peak. A servo now holds the I_B
+element's collector current, so the base currents no longer load the loop.
+
+3. Whole-circuit operating point
+================================
+
+The first whole-circuit transient stopped with "Transient op failed" at the
+typical corner, and the operating points of the noise and stability benches
+failed in gmin and source stepping. The transient benches now ramp both
+supplies and the coil return from zero in 1 us, so their first operating
+point is the trivial one. The operating-point benches run with the
+simulator option rshunt = 1e12, which adds 1 Tohm from every node to ground
+(a few picoamperes at 3.6 V, below the resolution of every row).
+
+4. Triangle current below zero at the vertex
+============================================
+
+The triangle bench showed I_tri down to -115 nA for up to 120 ns at the
+u = 0 vertex (fast corner). V_H dips by 10 mV to 15 mV at each comparator
+decision, the R_t reference follows it, and the standing-current sink on
+ITRI pulls the output below zero. The squarer's input stack then stalls
+ngspice with self-heating on.
+
+5. Comparator clock counted twice in the sequencer
+==================================================
+
+With the logic bridge at thresholds of 0.4 V and 0.8 V, every slow edge of
+the level-shifted clock passed through the unknown state, and Icarus saw two
+rising edges (0 to x, x to 1), so VALID rose one period early. The bridge
+now has equal thresholds at 0.6 V and has no unknown state.
+
+6. Start-up ringing of the coil tank
+====================================
+
+At wake-up the coil and its 10 pF ring at 11 MHz with 870 uA peak before
+the output devices damp them, within about 4 us (wake bench, typical
+corner). The midpoint that the wake-up script crossed was taken from the
+whole run, so it sat far above the settled swing and no period was found.
+The midpoint is now taken from the last quarter of the run.
+
+7. Measure with a parameter evaluated twice
+===========================================
+
+A .meas param line in a deck whose analysis is started from .control ran
+twice, and the second pass printed "failed" for the pd figure. The pd deck
+now computes its figure in .control.
+
+8. Enable shifter undefined with the logic supply down
+======================================================
+
+Without VDDD, lvl_up left ENH at 0.35 V and ENBH at 0 V and the cell drew
+156 uA. A weak NMOS now brings its latch up in the off state.
+
+9. Stability fragments losing their vectors
+===========================================
+
+A .save line in one stability fragment restricts ngspice to the saved
+vectors, so the loop nodes of the other fragments were dropped and their
+measures found no vector. The stability deck saves every loop node it
+measures.
