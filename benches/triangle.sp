@@ -52,7 +52,7 @@ VSQ    sq_ret 0 0.75
 * R_t replica at the same current for the ideal peak
 * ------------------------------------------------------------------------------
 VREP   rep_p 0 0.5
-XRREP  rep_p rep_m 0 rppd w=1u l=96.2u m=1 b=0
+XRREP  rep_p rep_m 0 rppd w=1u l=91.6u m=1 b=0
 VREPM  rep_m 0 0
 
 * Start from zero with the supplies (uic), because the operating point fails

@@ -301,10 +301,10 @@ C {lab_pin.sym} 2380 1200 0 0 {name=l146 lab=TIX_I}
 C {lab_pin.sym} 2420 1230 0 1 {name=l147 lab=ITRI}
 C {lab_pin.sym} 2420 1200 0 1 {name=l148 lab=VDDA}
 T {follower, small gate for bandwidth} 2440 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2800 1200 0 0 {name=RT w=1u l=96.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 1200 0 0 {name=RT w=1u l=91.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 1170 0 0 {name=l149 lab=VH}
 C {lab_pin.sym} 2800 1230 0 0 {name=l150 lab=X}
-T {R_t = 25 kohm, same unit as R_w} 2840 1250 0 0 0.2 0.2 {}
+T {R_t = 23.6 kohm, 5 % under half R_w to give I_p = 20 uA at the measured ladder current} 2840 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=MPS l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
