@@ -360,9 +360,9 @@ C {lab_pin.sym} 1240 1230 0 0 {name=l200 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1500 1200 0 0 {name=C10 model=cparasitic C=8f spiceprefix=X}
 C {lab_pin.sym} 1500 1170 0 0 {name=l201 lab=SQBUF_O}
 C {lab_pin.sym} 1500 1230 0 0 {name=l202 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1400 0 0 {name=MPF l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1400 0 0 {name=MPF l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=3.4p ad=3.4p ps=20.68u pd=20.68u}
 C {lab_pin.sym} 2820 1370 0 1 {name=l900 lab=CASN}
 C {lab_pin.sym} 2780 1400 0 0 {name=l901 lab=ITRI}
 C {lab_pin.sym} 2820 1430 0 1 {name=l902 lab=VSS}
