@@ -43,7 +43,10 @@ The triangle bench showed I_tri down to -115 nA for up to 120 ns at the
 u = 0 vertex (fast corner). V_H dips by 10 mV to 15 mV at each comparator
 decision, the R_t reference follows it, and the standing-current sink on
 ITRI pulls the output below zero. The squarer's input stack then stalls
-ngspice with self-heating on.
+ngspice with self-heating on. The comparator tails now run from an RC-filtered
+copy of their bias, the V_H reference is filtered, and the standing current
+is removed by a sink mirrored from a replica of its own source. I_tri now
+stays above zero (75 nA at its lowest at the typical corner, triangle bench).
 
 5. Comparator clock counted twice in the sequencer
 ==================================================
@@ -82,3 +85,36 @@ A .save line in one stability fragment restricts ngspice to the saved
 vectors, so the loop nodes of the other fragments were dropped and their
 measures found no vector. The stability deck saves every loop node it
 measures.
+
+10. Law constants low in the whole circuit
+==========================================
+
+The whole-circuit transient at the typical corner gave 3.1 % THD with the
+second harmonic at 2.9 %, and a fit of the law to the coil current gave
+E_p = 1.02 and c = 0.34, both about 9 % low. The threshold ladder carried
+9.56 uA in place of 10 uA, so the window was 474 mV and I_p 19.1 uA, and I_sq
+fell with its square. R_t was cut by 5 % (91.6 um long) to give I_p = 20 uA
+at the measured ladder current, and the THD fell to 0.47 % (tran, typical
+corner).
+
+11. Squarer V_CE at the first enable
+====================================
+
+With the supplies up and EN rising, the squarer's I_B element reached 1.82 V
+collector to emitter (wake bench, typical corner), because its cascode gate
+came up from a ground-referenced replica before the base node of the output
+elements. A PMOS follower now clamps the cascode gate to ITRI plus one V_SG,
+and the peak is 1.24 V.
+
+12. Bias noise, first attempt
+=============================
+
+The noise bench gave 55.2 dB at the triangle midpoint (typical corner), and
+the breakdown put the PTAT core first. Degenerating every bias mirror and
+low-passing the output mirror gates (bypassed until ready) cut the bias
+share from about half of the noise power to 3.5 % and raised the midpoint
+figure to 58.3 dB, which is still short of 66 dB. The same change broke the
+operating point of the noise bench and left the PTAT outputs 1 % off for
+milliseconds after the filter bypass opened, so it was not kept. The next
+contributors are the triangle converter's NMOS mirrors and the I_E mirror of
+expamp.

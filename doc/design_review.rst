@@ -63,8 +63,11 @@ at a corner) or minor.
      - V_T / R sets the amplitude, which spreads to 67 uA and 139 uA
        against rows of 65 uA and 140 uA.
      - serious
-     - I_E, I_a and I_sub come from the flat current I_Z, so the amplitude
-       spreads with rppd alone.
+     - Planned: I_E, I_a and I_sub from the flat current I_Z. Simulation
+       showed that this moves c with temperature, because I_sq is PTAT, so
+       I_E, I_sub and the mean sink come from I_U, and the amplitude
+       follows V_T / R (tran bench on the schematic: 65.0 uA at the slow
+       corner, 130.1 uA at the fast corner).
      - ``amplitude`` rows at every corner
    * - R7
      - A glitch on ready stops the comparator clock, so VALID stays high

@@ -12,7 +12,7 @@ import sys
 
 import numpy as np
 
-from waveform import MeasureError, fail, harmonic_distortion, load
+from waveform import MeasureError, fail, harmonic_distortion, load, report
 
 POINTS = 4096
 
@@ -33,9 +33,7 @@ def main(argv):
         on, off = (swept_distortion(*load(path, 2)) for path in argv)
     except MeasureError as error:
         fail(str(error))
-    print(f"thd_dc_selft1_pct = {on:.6g}")
-    print(f"thd_dc_selft0_pct = {off:.6g}")
-    print(f"thd_selft_diff_pp = {on - off:.6g}")
+    report({"thd_dc_selft1_pct": on, "thd_dc_selft0_pct": off, "thd_selft_diff_pp": on - off})
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ import sys
 
 import numpy as np
 
-from waveform import MeasureError, fail, half_swing, harmonic_distortion, load, resample, rising
+from waveform import MeasureError, fail, half_swing, harmonic_distortion, load, report, resample, rising
 
 POINTS_PER_PERIOD = 512
 
@@ -52,8 +52,7 @@ def main(argv):
         figures = measure(time, current, power, args.start, args.periods)
     except MeasureError as error:
         fail(str(error))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures)
 
 
 if __name__ == "__main__":

@@ -16,7 +16,7 @@ import sys
 
 import numpy as np
 
-from waveform import MeasureError, fail, half_swing, load, rising
+from waveform import MeasureError, fail, half_swing, load, report, rising
 
 
 def edge(time, signal, level, after, falling=False):
@@ -82,8 +82,7 @@ def main(argv):
         figures = measure(time, current, valid, enable, args.settle)
     except MeasureError as error:
         fail(str(error))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures)
 
 
 if __name__ == "__main__":

@@ -16,6 +16,12 @@ def fail(message):
     sys.exit(2)
 
 
+def report(figures):
+    """Print figures as 'name = number' lines, as signoff reads them."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def load(path, columns):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     try:
