@@ -3,7 +3,8 @@ Ducova ptat_bias start-up
 * startup.sp : ptat_bias start-up from zero
 * ==============================================================================
 
-.param hbt_selft=1
+* Every HBT starts from zero current here, where self-heating stalls ngspice.
+.param hbt_selft=0
 .param ten   = 1u
 .param tramp = 2u
 .param tstop = 20u
@@ -46,8 +47,10 @@ Xzpo  lzpo VSS  consumer_ndiode
 * ------------------------------------------------------------------------------
 * Case A, supplies up and EN rising
 * ------------------------------------------------------------------------------
-VAA   vdda_a    0         {vdd}
-VLA   vddd_a    0         {vddd}
+* The supplies come up with EN low before EN rises, because an operating
+* point in power-down at -40 C fails on the zero-current HBTs.
+VAA   vdda_a    0         PWL(0 0 0.5u {vdd})
+VLA   vddd_a    0         PWL(0 0 0.5u {vddd})
 VENA  en_src_a  0         PWL(0 0 {ten} 0 {ten+5n} {vddd})
 RENA  en_src_a  en_a      1k
 CENA  en_a      0         50f

@@ -1,0 +1,121 @@
+# Ducova
+
+Ducova is a sine-excitation macro for an inductive position-sensor chip on
+IHP SG13G2. It drives the excitation coil (20 uH, Q = 10 at 100 kHz, returned
+to 1.65 V) with a 100 kHz cosine current of 100 uA peak, and has power-down and
+a sequenced wake-up with an output-valid flag. The cosine is made from a
+triangle by the exponential approximation: the triangle current is squared in
+an npn13G2 translinear loop, driven through an exponential amplifier, and its
+residual square-law error is cancelled by a translinear variable-gain mirror.
+
+    I_shape(u) = I_E * (exp(-E_p u^2) + c u^2),   u = I_tri / I_p,   E_p = 1.14, c = 0.369
+
+## 1. Block diagram
+
+    EN --> lvl_up --> ENH/ENBH (every power-down switch)
+
+    ptat_bias --I_U (PTAT), I_Z (flat)--> every block
+        |
+        +--READYH--> tri_osc (C_T hold)          lvl_down --> wake_seq --> VALID
+                     tri_osc + wincomp --CLKH--> lvl_down --^
+                        |
+                        +--I_tri--> squarer --I_sq1 + I_0--> expamp ---I_exp---+
+                                            --I_sq2 + I_0--> vgmirror --I_comp--+--> outstage --> IOUT
+
+The blocks and their topologies are listed below.
+
+| cell | topology |
+|------|----------|
+| tri_osc | current-starved relaxation core on a 10.45 pF MIM C_T with R_z in series, switched cascoded 1 uA charge and discharge sources, C_T held at V_H until ready, Miller OTA and PMOS follower V-to-I converter with a standing current |
+| wincomp | window comparator (two-stage preamplifier and gain stage per threshold) on an rppd threshold ladder fed by I_U, NOR SR latch |
+| squarer | four-element npn13G2 translinear loop with a servo on the I_B element, one output element per user, 8 uA PTAT pedestal at each output |
+| expamp | npn13G2 exponential amplifier, reference element at I_E with an NMOS follower driving R_A, cascoded output element |
+| vgmirror | translinear variable-gain mirror (split pair on the I_sq2 node, base offset from two diodes at I_a and I_b) |
+| outstage | cascoded PMOS diode at the summing node, 36 : 5 cascoded PMOS mirror into IOUT, I_sub source and cascoded NMOS mean sink |
+| ptat_bias | Banba-type delta-V_BE core on npn13G2 (4 : 32 units), PTAT and flat long-channel mirrors, start-up, ready timer, power-down switches |
+| lvl_up | cross-coupled hv level shifter, 1.2 V to VDDA |
+| lvl_down | hv input shifter, VDDA to 1.2 V |
+| wake_seq | SystemVerilog sequencer: EN and ready clear it at once, VALID on the third rising comparator edge after ready |
+
+The top-level ports are listed below.
+
+| port | direction | domain | function |
+|------|-----------|--------|----------|
+| VDDA | supply | 3.0 V to 3.6 V | analog supply |
+| VDDD | supply | 1.2 V | sequencer supply |
+| VSS | ground | | common ground and substrate |
+| EN | input | 1.2 V | high runs, low powers down |
+| VALID | output | 1.2 V | high once the amplitude is settled |
+| IOUT | output | 1.65 V | coil current |
+
+## 2. Results
+
+The table below is the specification table (spec/table.md) of `signoff run
+signoff/ducova.toml` on the schematic, with every block as transistors, junction
+areas and estimated wire loads. No block is drawn yet, so no figure comes from
+an extracted layout. Every row that is missed or not measured is listed with
+its reason in signoff/pending.
+
+| row | limit | worst | unit | at | range over corners | status |
+|-----|-------|-------|------|----|--------------------|--------|
+| THD, every corner | at most 1 | 1.92 | % | fast | 0.47 to 1.92 | missed at slow and fast |
+| THD under mismatch, 30 samples | at most 1 | 15.2 | % | tt | 0.44 to 15.2, median 3.82 | missed |
+| THD stretch, typical | at most 0.3 | 0.47 | % | tt | | missed (stretch) |
+| SNR, 1 kHz to 100 kHz, .noise estimate | at least 66 | 55.0 | dB | tt | 55.0 to 61.6 (tt, fast) | missed, no operating point at slow |
+| frequency | 75 to 125 | 78.3 | kHz | slow | 78.3 to 115.0 | met |
+| amplitude, typical | 90 to 110 | 95.9 | uA | tt | | met |
+| amplitude, every corner | 65 to 140 | 65.05 | uA | slow | 65.05 to 130.1 | met |
+| wake-up to within 1 % | at most 50 | 15.6 | us | slow | 9.9 to 15.6 | met |
+| enable to VALID | at most 60 | 38.0 | us | slow | 25.0 to 38.0 | met |
+| VALID after settling | at least 0 | 15.1 | us | fast | 15.1 to 22.4 | met |
+| power-down current, both supplies | at most 200 | 75.4 | nA | fast | | met |
+| supply power | at most 2.2 | 2.17 | mW | tt | | met |
+| npn13G2 V_CE, running | at most 1.3 | 0.84 | V | slow | 0.76 to 0.84 | met |
+| npn13G2 V_CE, power-down and wake-up | at most 1.3 | 1.27 | V | fast | 1.17 to 1.27 | met |
+| phase margin, 8 loops | at least 60 | 65.9 | deg | fast | 65.9 to 109.7 | met |
+| start-up of the bias | at most 10 | 1.29 | us | fast | 1.03 to 1.29 | met |
+| model agreement, model THD, logic bench, reset test, flow | | | | | | not built yet |
+
+The start-up row comes from `signoff sim signoff/ducova.toml startup` at each
+corner after the bench's supplies were ramped at -40 C; every other row comes
+from the whole run. One whole-circuit transient (tran bench, 110 us) takes
+2 min 34 s at the typical corner on one thread, and the whole `signoff run`
+took 22 min 24 s on 8 cores, 30 mismatch samples included.
+
+## 3. Commands
+
+The main job builds the netlists and runs the typical whole-circuit transient,
+which prints THD, frequency and amplitude:
+
+    make sim
+
+The tests build everything, run `signoff run` on every configuration in
+signoff/ and the pytest tests of the measurement scripts:
+
+    make check
+
+`.ci/run` calls `make check`. Both commands install the Python packages of
+requirements.txt and fail at once when a tool is missing.
+
+## 4. Tools
+
+The project needs the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk),
+ngspice 45 with XSPICE and its Icarus bridge (`ivlng`), Icarus Verilog,
+xschem, Yosys with read_slang, Python 3 with NumPy and pytest, and `signoff`,
+the sign-off command of this machine. The last line that `signoff run` prints
+decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed
+item is on the list of open items, signoff/pending, which CI prints.
+
+## 5. Layout of the repository
+
+| folder | contents |
+|--------|----------|
+| schematics/ | leaf cells, xschem |
+| circuits/ | top level and the sequencer wrapper for d_cosim, SPICE |
+| rtl/ | wake_seq, SystemVerilog |
+| benches/ | ngspice decks, one per bench, and the stability fragments |
+| measure/ | post scripts of the benches (THD, wake-up, DC-swept shaper THD) |
+| scripts/ | netlist helpers run by make (gate netlist, V_CE probes) |
+| signoff/ | configuration, locked limits, open items |
+| tests/ | pytest tests, planted faults |
+| doc/ | design review, design failures |
