@@ -76,11 +76,11 @@ its reason in signoff/pending.
 | start-up of the bias | at most 10 | 1.29 | us | fast | 1.03 to 1.29 | met |
 | model agreement, model THD, logic bench, reset test, flow | | | | | | not built yet |
 
-The start-up row comes from `signoff sim signoff/ducova.toml startup` at each
-corner after the bench's supplies were ramped at -40 C; every other row comes
-from the whole run. One whole-circuit transient (tran bench, 110 us) takes
-2 min 34 s at the typical corner on one thread, and the whole `signoff run`
-took 22 min 24 s on 8 cores, 30 mismatch samples included.
+The figures come from the run that `.ci/run` made on a clean clone of this
+revision. One whole-circuit transient (tran bench, 110 us) takes 2 min 34 s at
+the typical corner on one thread, and the whole of CI (build, `signoff run`
+with 30 mismatch samples and the planted fault, pytest) took 1356 s on 8
+cores.
 
 ## 3. Commands
 
