@@ -118,3 +118,12 @@ operating point of the noise bench and left the PTAT outputs 1 % off for
 milliseconds after the filter bypass opened, so it was not kept. The next
 contributors are the triangle converter's NMOS mirrors and the I_E mirror of
 expamp.
+
+13. V_CE probes missing the bias core
+=====================================
+
+The generated V_CE probes read the top-level netlist line by line, so an
+instance written over two lines (ptat_bias and tri_osc) lost its cell name
+and the PTAT core's npn13G2 were not probed. Continuation lines are now
+joined before the instances are read, and 18 collector-emitter pairs are
+probed in place of 15.

@@ -18,7 +18,7 @@ CHUNK = 8
 
 def subcircuits(text):
     found, current = {}, None
-    for line in text.splitlines():
+    for line in re.sub(r"\n\+", " ", text).splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
