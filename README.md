@@ -70,7 +70,7 @@ its reason in signoff/pending.
 | VALID after settling | at least 0 | 15.1 | us | fast | 15.1 to 22.4 | met |
 | power-down current, both supplies | at most 200 | 75.4 | nA | fast | | met |
 | supply power | at most 2.2 | 2.17 | mW | tt | | met |
-| npn13G2 V_CE, running | at most 1.3 | 0.84 | V | slow | 0.76 to 0.84 | met |
+| npn13G2 V_CE, running | at most 1.3 | 0.86 | V | slow | 0.76 to 0.86 | met |
 | npn13G2 V_CE, power-down and wake-up | at most 1.3 | 1.27 | V | fast | 1.17 to 1.27 | met |
 | phase margin, 8 loops | at least 60 | 65.9 | deg | fast | 65.9 to 109.7 | met |
 | start-up of the bias | at most 10 | 1.29 | us | fast | 1.03 to 1.29 | met |
@@ -79,7 +79,7 @@ its reason in signoff/pending.
 The figures come from the run that `.ci/run` made on a clean clone of this
 revision. One whole-circuit transient (tran bench, 110 us) takes 2 min 34 s at
 the typical corner on one thread, and the whole of CI (build, `signoff run`
-with 30 mismatch samples and the planted fault, pytest) took 1356 s on 8
+with 30 mismatch samples and the planted fault, pytest) took 1449 s on 8
 cores.
 
 ## 3. Commands
