@@ -6,7 +6,6 @@ PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS     := tri_osc wincomp squarer expamp vgmirror outstage ptat_bias lvl_up lvl_down
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
-LOCKED    := signoff/ducova.limits.toml
 
 export PDK_ROOT
 export PDK := ihp-sg13g2
