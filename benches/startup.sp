@@ -22,7 +22,7 @@ XM D D VSS VSS sg13_hv_nmos w=5u l=2u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.6
 
 .subckt bias_tile VDDA VDDD VSS EN ENH READYL
 XLU VDDA VDDD VSS EN ENH ENBH lvl_up
-XB  VDDA VSS ENH ENBH READYH iun iut ius ize izv izpv izo izpo core core ptat_bias
+XB  VDDA VSS ENH ENBH READYH iun iut ius ize izv izpv izo izpo iud iuti core core vbe vbe ptat_bias
 XLD VDDD VSS READYH READYL lvl_down
 CRL READYL VSS 20f
 
@@ -34,6 +34,8 @@ Vzv   lzv  izv  0
 Vzpv  izpv lzpv 0
 Vzo   lzo  izo  0
 Vzpo  izpo lzpo 0
+Vud   iud  lud  0
+Vuti  iuti luti 0
 Xun   lun  VDDA consumer_pdiode
 Xut   lut  VSS  consumer_ndiode
 Xus   lus  VSS  consumer_ndiode
@@ -42,6 +44,8 @@ Xzv   lzv  VDDA consumer_pdiode
 Xzpv  lzpv VSS  consumer_ndiode
 Xzo   lzo  VDDA consumer_pdiode
 Xzpo  lzpo VSS  consumer_ndiode
+Xud   lud  VSS  consumer_ndiode
+Xuti  luti VSS  consumer_ndiode
 .ends
 
 * ------------------------------------------------------------------------------
@@ -86,7 +90,7 @@ meas tran tready_b when v(rdy_b)=$&halfl_b  rise=1
 
 * last time each load current is outside its 1 % band
 let last_a = 0
-foreach out vun vut vus vze vzv vzpv vzo vzpo
+foreach out vun vut vus vze vzv vzpv vzo vzpo vud vuti
   let cur = i(v.xa.$out)
   let err = abs(cur/cur[length(cur)-1] - 1)
   let last = vecmax((err gt 0.01) * time)
@@ -95,7 +99,7 @@ foreach out vun vut vus vze vzv vzpv vzo vzpo
   end
 end
 let last_b = 0
-foreach out vun vut vus vze vzv vzpv vzo vzpo
+foreach out vun vut vus vze vzv vzpv vzo vzpo vud vuti
   let cur = i(v.xb.$out)
   let err = abs(cur/cur[length(cur)-1] - 1)
   let last = vecmax((err gt 0.01) * time)
@@ -109,7 +113,7 @@ let settle_supply_us = (last_b - t0_b)*1e6
 let ready_en_us      = (tready_a - t0_a)*1e6
 let ready_supply_us  = (tready_b - t0_b)*1e6
 let vce_max_v        = vecmax(v(xa.xb.ca))
-foreach node xa.xb.cb xa.xb.c3 xb.xb.ca xb.xb.cb xb.xb.c3
+foreach node xa.xb.cb xa.xb.c4 xb.xb.ca xb.xb.cb xb.xb.c4
   let vce = vecmax(v($node))
   if vce > vce_max_v
     let vce_max_v = vce

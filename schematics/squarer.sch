@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {squarer: four-element npn13G2 translinear loop, two output elements with PTAT pedestal sinks} 0 -400 0 0 0.4 0.4 {}
+T {squarer: four-element npn13G2 translinear loop, two output elements with PTAT pedestal sinks, loop and I_sq1 element of 16 units} 0 -400 0 0 0.4 0.4 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -300 -260 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -220 0 0 {name=p3 lab=ENH}
@@ -21,7 +21,7 @@ C {lab_pin.sym} 220 170 0 1 {name=l1 lab=ITRI}
 C {lab_pin.sym} 180 200 0 0 {name=l2 lab=ITRI}
 C {lab_pin.sym} 220 230 0 1 {name=l3 lab=STACK}
 C {lab_pin.sym} 220 200 0 1 {name=l4 lab=VSS}
-T {input diode, I_tri} 180 245 0 0 0.2 0.2 {}
+T {input diode, I_tri, 16 units with Q1e to Q1p} 180 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 460 200 0 0 {name=Q1b model=npn13G2 spiceprefix=X Nx=1
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
 C {lab_pin.sym} 480 170 0 1 {name=l5 lab=ITRI}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 1260 170 0 1 {name=l17 lab=STACK}
 C {lab_pin.sym} 1220 200 0 0 {name=l18 lab=STACK}
 C {lab_pin.sym} 1260 230 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1260 200 0 1 {name=l20 lab=VSS}
-T {input diode, I_tri} 1220 245 0 0 0.2 0.2 {}
+T {input diode, I_tri, 16 units with Q2e to Q2p} 1220 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1500 200 0 0 {name=Q2b model=npn13G2 spiceprefix=X Nx=1
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
 C {lab_pin.sym} 1520 170 0 1 {name=l21 lab=STACK}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 2300 170 0 1 {name=l33 lab=C3}
 C {lab_pin.sym} 2260 200 0 0 {name=l34 lab=ITRI}
 C {lab_pin.sym} 2300 230 0 1 {name=l35 lab=BASE4}
 C {lab_pin.sym} 2300 200 0 1 {name=l36 lab=VSS}
-T {follower, I_B} 2260 245 0 0 0.2 0.2 {}
+T {follower, I_B, 16 units with Q3e to Q3p, so the loop gain holds 2.5 % sigma} 2260 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2540 200 0 0 {name=Q3b model=npn13G2 spiceprefix=X Nx=1
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
 C {lab_pin.sym} 2560 170 0 1 {name=l37 lab=C3}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 740 370 0 1 {name=l49 lab=ISQ1}
 C {lab_pin.sym} 700 400 0 0 {name=l50 lab=BASE4}
 C {lab_pin.sym} 740 430 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 740 400 0 1 {name=l52 lab=VSS}
-T {output to expamp} 700 445 0 0 0.2 0.2 {}
+T {output to expamp, 16 units with Q4e to Q4p, sets E_p with the loop} 700 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 980 400 0 0 {name=Q4b model=npn13G2 spiceprefix=X Nx=1
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
 C {lab_pin.sym} 1000 370 0 1 {name=l53 lab=ISQ1}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 1780 370 0 1 {name=l65 lab=ISQ2}
 C {lab_pin.sym} 1740 400 0 0 {name=l66 lab=BASE4}
 C {lab_pin.sym} 1780 430 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 1780 400 0 1 {name=l68 lab=VSS}
-T {output to vgmirror} 1740 445 0 0 0.2 0.2 {}
+T {output to vgmirror, 4 units, I_sq2 = I_sq1 / 4, the calibration absorbs its draw} 1740 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2020 400 0 0 {name=Q5b model=npn13G2 spiceprefix=X Nx=1
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
 C {lab_pin.sym} 2040 370 0 1 {name=l69 lab=ISQ2}
@@ -156,14 +156,14 @@ C {lab_pin.sym} 440 600 0 0 {name=l86 lab=IUP_SQ}
 C {lab_pin.sym} 480 630 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 480 600 0 1 {name=l88 lab=VSS}
 T {pedestal I_0 = 8 uA} 440 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 600 0 0 {name=MN4 l=4u w=12.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 600 0 0 {name=MN4 l=4u w=3.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.35p ad=4.35p ps=26.3u pd=26.3u}
+as=1.088p ad=1.088p ps=7.08u pd=7.08u}
 C {lab_pin.sym} 740 570 0 1 {name=l89 lab=ISQ2}
 C {lab_pin.sym} 700 600 0 0 {name=l90 lab=IUP_SQ}
 C {lab_pin.sym} 740 630 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 740 600 0 1 {name=l92 lab=VSS}
-T {pedestal I_0 = 8 uA} 700 645 0 0 0.2 0.2 {}
+T {pedestal I_0 / 4 = 2 uA, scaled with the 4-unit element} 700 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 980 600 0 0 {name=MN5 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -330,19 +330,19 @@ C {lab_pin.sym} 1480 1000 0 0 {name=l180 lab=ENBH}
 C {lab_pin.sym} 1520 1030 0 1 {name=l181 lab=VSS}
 C {lab_pin.sym} 1520 1000 0 1 {name=l182 lab=VSS}
 T {parks replica stack} 1480 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1760 1000 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1760 1000 0 0 {name=C1 model=cparasitic C=40f spiceprefix=X}
 C {lab_pin.sym} 1760 970 0 0 {name=l183 lab=ITRI}
 C {lab_pin.sym} 1760 1030 0 0 {name=l184 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2020 1000 0 0 {name=C2 model=cparasitic C=8f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2020 1000 0 0 {name=C2 model=cparasitic C=16f spiceprefix=X}
 C {lab_pin.sym} 2020 970 0 0 {name=l185 lab=STACK}
 C {lab_pin.sym} 2020 1030 0 0 {name=l186 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2280 1000 0 0 {name=C3 model=cparasitic C=12f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2280 1000 0 0 {name=C3 model=cparasitic C=24f spiceprefix=X}
 C {lab_pin.sym} 2280 970 0 0 {name=l187 lab=BASE4}
 C {lab_pin.sym} 2280 1030 0 0 {name=l188 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2540 1000 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2540 1000 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 2540 970 0 0 {name=l189 lab=C3}
 C {lab_pin.sym} 2540 1030 0 0 {name=l190 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 1200 0 0 {name=C5 model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 200 1200 0 0 {name=C5 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 200 1170 0 0 {name=l191 lab=ISQ1}
 C {lab_pin.sym} 200 1230 0 0 {name=l192 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 460 1200 0 0 {name=C6 model=cparasitic C=15f spiceprefix=X}
@@ -368,3 +368,291 @@ C {lab_pin.sym} 2780 1400 0 0 {name=l901 lab=ITRI}
 C {lab_pin.sym} 2820 1430 0 1 {name=l902 lab=VSS}
 C {lab_pin.sym} 2820 1400 0 1 {name=l903 lab=VDDA}
 T {clamps CASN to ITRI + V_SG, so Q3 stays below 1.3 V before the triangle is up} 2760 1445 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 200 1700 0 0 {name=Q1e model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 220 1670 0 1 {name=l1000 lab=ITRI}
+C {lab_pin.sym} 180 1700 0 0 {name=l1001 lab=ITRI}
+C {lab_pin.sym} 220 1730 0 1 {name=l1002 lab=STACK}
+C {lab_pin.sym} 220 1700 0 1 {name=l1003 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 460 1700 0 0 {name=Q1f model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 480 1670 0 1 {name=l1004 lab=ITRI}
+C {lab_pin.sym} 440 1700 0 0 {name=l1005 lab=ITRI}
+C {lab_pin.sym} 480 1730 0 1 {name=l1006 lab=STACK}
+C {lab_pin.sym} 480 1700 0 1 {name=l1007 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 720 1700 0 0 {name=Q1g model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 740 1670 0 1 {name=l1008 lab=ITRI}
+C {lab_pin.sym} 700 1700 0 0 {name=l1009 lab=ITRI}
+C {lab_pin.sym} 740 1730 0 1 {name=l1010 lab=STACK}
+C {lab_pin.sym} 740 1700 0 1 {name=l1011 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 980 1700 0 0 {name=Q1h model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 1000 1670 0 1 {name=l1012 lab=ITRI}
+C {lab_pin.sym} 960 1700 0 0 {name=l1013 lab=ITRI}
+C {lab_pin.sym} 1000 1730 0 1 {name=l1014 lab=STACK}
+C {lab_pin.sym} 1000 1700 0 1 {name=l1015 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1240 1700 0 0 {name=Q1i model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 1260 1670 0 1 {name=l1016 lab=ITRI}
+C {lab_pin.sym} 1220 1700 0 0 {name=l1017 lab=ITRI}
+C {lab_pin.sym} 1260 1730 0 1 {name=l1018 lab=STACK}
+C {lab_pin.sym} 1260 1700 0 1 {name=l1019 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1500 1700 0 0 {name=Q1j model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 1520 1670 0 1 {name=l1020 lab=ITRI}
+C {lab_pin.sym} 1480 1700 0 0 {name=l1021 lab=ITRI}
+C {lab_pin.sym} 1520 1730 0 1 {name=l1022 lab=STACK}
+C {lab_pin.sym} 1520 1700 0 1 {name=l1023 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1760 1700 0 0 {name=Q1k model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 1780 1670 0 1 {name=l1024 lab=ITRI}
+C {lab_pin.sym} 1740 1700 0 0 {name=l1025 lab=ITRI}
+C {lab_pin.sym} 1780 1730 0 1 {name=l1026 lab=STACK}
+C {lab_pin.sym} 1780 1700 0 1 {name=l1027 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2020 1700 0 0 {name=Q1l model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 2040 1670 0 1 {name=l1028 lab=ITRI}
+C {lab_pin.sym} 2000 1700 0 0 {name=l1029 lab=ITRI}
+C {lab_pin.sym} 2040 1730 0 1 {name=l1030 lab=STACK}
+C {lab_pin.sym} 2040 1700 0 1 {name=l1031 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2280 1700 0 0 {name=Q1m model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 2300 1670 0 1 {name=l1032 lab=ITRI}
+C {lab_pin.sym} 2260 1700 0 0 {name=l1033 lab=ITRI}
+C {lab_pin.sym} 2300 1730 0 1 {name=l1034 lab=STACK}
+C {lab_pin.sym} 2300 1700 0 1 {name=l1035 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2540 1700 0 0 {name=Q1n model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 2560 1670 0 1 {name=l1036 lab=ITRI}
+C {lab_pin.sym} 2520 1700 0 0 {name=l1037 lab=ITRI}
+C {lab_pin.sym} 2560 1730 0 1 {name=l1038 lab=STACK}
+C {lab_pin.sym} 2560 1700 0 1 {name=l1039 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2800 1700 0 0 {name=Q1o model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 2820 1670 0 1 {name=l1040 lab=ITRI}
+C {lab_pin.sym} 2780 1700 0 0 {name=l1041 lab=ITRI}
+C {lab_pin.sym} 2820 1730 0 1 {name=l1042 lab=STACK}
+C {lab_pin.sym} 2820 1700 0 1 {name=l1043 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 3060 1700 0 0 {name=Q1p model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 3080 1670 0 1 {name=l1044 lab=ITRI}
+C {lab_pin.sym} 3040 1700 0 0 {name=l1045 lab=ITRI}
+C {lab_pin.sym} 3080 1730 0 1 {name=l1046 lab=STACK}
+C {lab_pin.sym} 3080 1700 0 1 {name=l1047 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 200 1900 0 0 {name=Q2e model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 220 1870 0 1 {name=l1048 lab=STACK}
+C {lab_pin.sym} 180 1900 0 0 {name=l1049 lab=STACK}
+C {lab_pin.sym} 220 1930 0 1 {name=l1050 lab=VSS}
+C {lab_pin.sym} 220 1900 0 1 {name=l1051 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 460 1900 0 0 {name=Q2f model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 480 1870 0 1 {name=l1052 lab=STACK}
+C {lab_pin.sym} 440 1900 0 0 {name=l1053 lab=STACK}
+C {lab_pin.sym} 480 1930 0 1 {name=l1054 lab=VSS}
+C {lab_pin.sym} 480 1900 0 1 {name=l1055 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 720 1900 0 0 {name=Q2g model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 740 1870 0 1 {name=l1056 lab=STACK}
+C {lab_pin.sym} 700 1900 0 0 {name=l1057 lab=STACK}
+C {lab_pin.sym} 740 1930 0 1 {name=l1058 lab=VSS}
+C {lab_pin.sym} 740 1900 0 1 {name=l1059 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 980 1900 0 0 {name=Q2h model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 1000 1870 0 1 {name=l1060 lab=STACK}
+C {lab_pin.sym} 960 1900 0 0 {name=l1061 lab=STACK}
+C {lab_pin.sym} 1000 1930 0 1 {name=l1062 lab=VSS}
+C {lab_pin.sym} 1000 1900 0 1 {name=l1063 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1240 1900 0 0 {name=Q2i model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 1260 1870 0 1 {name=l1064 lab=STACK}
+C {lab_pin.sym} 1220 1900 0 0 {name=l1065 lab=STACK}
+C {lab_pin.sym} 1260 1930 0 1 {name=l1066 lab=VSS}
+C {lab_pin.sym} 1260 1900 0 1 {name=l1067 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1500 1900 0 0 {name=Q2j model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 1520 1870 0 1 {name=l1068 lab=STACK}
+C {lab_pin.sym} 1480 1900 0 0 {name=l1069 lab=STACK}
+C {lab_pin.sym} 1520 1930 0 1 {name=l1070 lab=VSS}
+C {lab_pin.sym} 1520 1900 0 1 {name=l1071 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1760 1900 0 0 {name=Q2k model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 1780 1870 0 1 {name=l1072 lab=STACK}
+C {lab_pin.sym} 1740 1900 0 0 {name=l1073 lab=STACK}
+C {lab_pin.sym} 1780 1930 0 1 {name=l1074 lab=VSS}
+C {lab_pin.sym} 1780 1900 0 1 {name=l1075 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2020 1900 0 0 {name=Q2l model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 2040 1870 0 1 {name=l1076 lab=STACK}
+C {lab_pin.sym} 2000 1900 0 0 {name=l1077 lab=STACK}
+C {lab_pin.sym} 2040 1930 0 1 {name=l1078 lab=VSS}
+C {lab_pin.sym} 2040 1900 0 1 {name=l1079 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2280 1900 0 0 {name=Q2m model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 2300 1870 0 1 {name=l1080 lab=STACK}
+C {lab_pin.sym} 2260 1900 0 0 {name=l1081 lab=STACK}
+C {lab_pin.sym} 2300 1930 0 1 {name=l1082 lab=VSS}
+C {lab_pin.sym} 2300 1900 0 1 {name=l1083 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2540 1900 0 0 {name=Q2n model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 2560 1870 0 1 {name=l1084 lab=STACK}
+C {lab_pin.sym} 2520 1900 0 0 {name=l1085 lab=STACK}
+C {lab_pin.sym} 2560 1930 0 1 {name=l1086 lab=VSS}
+C {lab_pin.sym} 2560 1900 0 1 {name=l1087 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2800 1900 0 0 {name=Q2o model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 2820 1870 0 1 {name=l1088 lab=STACK}
+C {lab_pin.sym} 2780 1900 0 0 {name=l1089 lab=STACK}
+C {lab_pin.sym} 2820 1930 0 1 {name=l1090 lab=VSS}
+C {lab_pin.sym} 2820 1900 0 1 {name=l1091 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 3060 1900 0 0 {name=Q2p model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 3080 1870 0 1 {name=l1092 lab=STACK}
+C {lab_pin.sym} 3040 1900 0 0 {name=l1093 lab=STACK}
+C {lab_pin.sym} 3080 1930 0 1 {name=l1094 lab=VSS}
+C {lab_pin.sym} 3080 1900 0 1 {name=l1095 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 200 2100 0 0 {name=Q3e model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 220 2070 0 1 {name=l1096 lab=C3}
+C {lab_pin.sym} 180 2100 0 0 {name=l1097 lab=ITRI}
+C {lab_pin.sym} 220 2130 0 1 {name=l1098 lab=BASE4}
+C {lab_pin.sym} 220 2100 0 1 {name=l1099 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 460 2100 0 0 {name=Q3f model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 480 2070 0 1 {name=l1100 lab=C3}
+C {lab_pin.sym} 440 2100 0 0 {name=l1101 lab=ITRI}
+C {lab_pin.sym} 480 2130 0 1 {name=l1102 lab=BASE4}
+C {lab_pin.sym} 480 2100 0 1 {name=l1103 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 720 2100 0 0 {name=Q3g model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 740 2070 0 1 {name=l1104 lab=C3}
+C {lab_pin.sym} 700 2100 0 0 {name=l1105 lab=ITRI}
+C {lab_pin.sym} 740 2130 0 1 {name=l1106 lab=BASE4}
+C {lab_pin.sym} 740 2100 0 1 {name=l1107 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 980 2100 0 0 {name=Q3h model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 1000 2070 0 1 {name=l1108 lab=C3}
+C {lab_pin.sym} 960 2100 0 0 {name=l1109 lab=ITRI}
+C {lab_pin.sym} 1000 2130 0 1 {name=l1110 lab=BASE4}
+C {lab_pin.sym} 1000 2100 0 1 {name=l1111 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1240 2100 0 0 {name=Q3i model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 1260 2070 0 1 {name=l1112 lab=C3}
+C {lab_pin.sym} 1220 2100 0 0 {name=l1113 lab=ITRI}
+C {lab_pin.sym} 1260 2130 0 1 {name=l1114 lab=BASE4}
+C {lab_pin.sym} 1260 2100 0 1 {name=l1115 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1500 2100 0 0 {name=Q3j model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 1520 2070 0 1 {name=l1116 lab=C3}
+C {lab_pin.sym} 1480 2100 0 0 {name=l1117 lab=ITRI}
+C {lab_pin.sym} 1520 2130 0 1 {name=l1118 lab=BASE4}
+C {lab_pin.sym} 1520 2100 0 1 {name=l1119 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1760 2100 0 0 {name=Q3k model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 1780 2070 0 1 {name=l1120 lab=C3}
+C {lab_pin.sym} 1740 2100 0 0 {name=l1121 lab=ITRI}
+C {lab_pin.sym} 1780 2130 0 1 {name=l1122 lab=BASE4}
+C {lab_pin.sym} 1780 2100 0 1 {name=l1123 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2020 2100 0 0 {name=Q3l model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 2040 2070 0 1 {name=l1124 lab=C3}
+C {lab_pin.sym} 2000 2100 0 0 {name=l1125 lab=ITRI}
+C {lab_pin.sym} 2040 2130 0 1 {name=l1126 lab=BASE4}
+C {lab_pin.sym} 2040 2100 0 1 {name=l1127 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2280 2100 0 0 {name=Q3m model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 2300 2070 0 1 {name=l1128 lab=C3}
+C {lab_pin.sym} 2260 2100 0 0 {name=l1129 lab=ITRI}
+C {lab_pin.sym} 2300 2130 0 1 {name=l1130 lab=BASE4}
+C {lab_pin.sym} 2300 2100 0 1 {name=l1131 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2540 2100 0 0 {name=Q3n model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 2560 2070 0 1 {name=l1132 lab=C3}
+C {lab_pin.sym} 2520 2100 0 0 {name=l1133 lab=ITRI}
+C {lab_pin.sym} 2560 2130 0 1 {name=l1134 lab=BASE4}
+C {lab_pin.sym} 2560 2100 0 1 {name=l1135 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2800 2100 0 0 {name=Q3o model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 2820 2070 0 1 {name=l1136 lab=C3}
+C {lab_pin.sym} 2780 2100 0 0 {name=l1137 lab=ITRI}
+C {lab_pin.sym} 2820 2130 0 1 {name=l1138 lab=BASE4}
+C {lab_pin.sym} 2820 2100 0 1 {name=l1139 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 3060 2100 0 0 {name=Q3p model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 3080 2070 0 1 {name=l1140 lab=C3}
+C {lab_pin.sym} 3040 2100 0 0 {name=l1141 lab=ITRI}
+C {lab_pin.sym} 3080 2130 0 1 {name=l1142 lab=BASE4}
+C {lab_pin.sym} 3080 2100 0 1 {name=l1143 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 200 2300 0 0 {name=Q4e model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 220 2270 0 1 {name=l1144 lab=ISQ1}
+C {lab_pin.sym} 180 2300 0 0 {name=l1145 lab=BASE4}
+C {lab_pin.sym} 220 2330 0 1 {name=l1146 lab=VSS}
+C {lab_pin.sym} 220 2300 0 1 {name=l1147 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 460 2300 0 0 {name=Q4f model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 480 2270 0 1 {name=l1148 lab=ISQ1}
+C {lab_pin.sym} 440 2300 0 0 {name=l1149 lab=BASE4}
+C {lab_pin.sym} 480 2330 0 1 {name=l1150 lab=VSS}
+C {lab_pin.sym} 480 2300 0 1 {name=l1151 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 720 2300 0 0 {name=Q4g model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 740 2270 0 1 {name=l1152 lab=ISQ1}
+C {lab_pin.sym} 700 2300 0 0 {name=l1153 lab=BASE4}
+C {lab_pin.sym} 740 2330 0 1 {name=l1154 lab=VSS}
+C {lab_pin.sym} 740 2300 0 1 {name=l1155 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 980 2300 0 0 {name=Q4h model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 1000 2270 0 1 {name=l1156 lab=ISQ1}
+C {lab_pin.sym} 960 2300 0 0 {name=l1157 lab=BASE4}
+C {lab_pin.sym} 1000 2330 0 1 {name=l1158 lab=VSS}
+C {lab_pin.sym} 1000 2300 0 1 {name=l1159 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1240 2300 0 0 {name=Q4i model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 1260 2270 0 1 {name=l1160 lab=ISQ1}
+C {lab_pin.sym} 1220 2300 0 0 {name=l1161 lab=BASE4}
+C {lab_pin.sym} 1260 2330 0 1 {name=l1162 lab=VSS}
+C {lab_pin.sym} 1260 2300 0 1 {name=l1163 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1500 2300 0 0 {name=Q4j model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 1520 2270 0 1 {name=l1164 lab=ISQ1}
+C {lab_pin.sym} 1480 2300 0 0 {name=l1165 lab=BASE4}
+C {lab_pin.sym} 1520 2330 0 1 {name=l1166 lab=VSS}
+C {lab_pin.sym} 1520 2300 0 1 {name=l1167 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1760 2300 0 0 {name=Q4k model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 1780 2270 0 1 {name=l1168 lab=ISQ1}
+C {lab_pin.sym} 1740 2300 0 0 {name=l1169 lab=BASE4}
+C {lab_pin.sym} 1780 2330 0 1 {name=l1170 lab=VSS}
+C {lab_pin.sym} 1780 2300 0 1 {name=l1171 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2020 2300 0 0 {name=Q4l model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 2040 2270 0 1 {name=l1172 lab=ISQ1}
+C {lab_pin.sym} 2000 2300 0 0 {name=l1173 lab=BASE4}
+C {lab_pin.sym} 2040 2330 0 1 {name=l1174 lab=VSS}
+C {lab_pin.sym} 2040 2300 0 1 {name=l1175 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2280 2300 0 0 {name=Q4m model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 2300 2270 0 1 {name=l1176 lab=ISQ1}
+C {lab_pin.sym} 2260 2300 0 0 {name=l1177 lab=BASE4}
+C {lab_pin.sym} 2300 2330 0 1 {name=l1178 lab=VSS}
+C {lab_pin.sym} 2300 2300 0 1 {name=l1179 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2540 2300 0 0 {name=Q4n model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 2560 2270 0 1 {name=l1180 lab=ISQ1}
+C {lab_pin.sym} 2520 2300 0 0 {name=l1181 lab=BASE4}
+C {lab_pin.sym} 2560 2330 0 1 {name=l1182 lab=VSS}
+C {lab_pin.sym} 2560 2300 0 1 {name=l1183 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2800 2300 0 0 {name=Q4o model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 2820 2270 0 1 {name=l1184 lab=ISQ1}
+C {lab_pin.sym} 2780 2300 0 0 {name=l1185 lab=BASE4}
+C {lab_pin.sym} 2820 2330 0 1 {name=l1186 lab=VSS}
+C {lab_pin.sym} 2820 2300 0 1 {name=l1187 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 3060 2300 0 0 {name=Q4p model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 3080 2270 0 1 {name=l1188 lab=ISQ1}
+C {lab_pin.sym} 3040 2300 0 0 {name=l1189 lab=BASE4}
+C {lab_pin.sym} 3080 2330 0 1 {name=l1190 lab=VSS}
+C {lab_pin.sym} 3080 2300 0 1 {name=l1191 lab=VSS}

@@ -12,3 +12,12 @@ Vbias_core  bias_core_ac  0             DC 0 AC 1
 * phase is near zero where the gain peaks.
 .meas ac bias_core_peak  max    v(bias_core_o)
 .meas ac gm_bias_core    param='-20*log10(bias_core_peak)'
+
+* V_BE loop of the flat current, inverting, opened at the follower gate
+Lbias_vbe   bias_vbe_o    bias_vbe_i    1T
+Cbias_vbe   bias_vbe_i    bias_vbe_ac   1T
+Vbias_vbe   bias_vbe_ac   0             DC 0 AC 1
+Ebias_vbe   bias_vbe_lg   0             bias_vbe_o    0  -1
+.meas ac lg_bias_vbe     find v(bias_vbe_lg) at=1
+.meas ac ph_bias_vbe     find vp(bias_vbe_lg) when vdb(bias_vbe_lg)=0 fall=1
+.meas ac pm_bias_vbe     param='180 + ph_bias_vbe*57.2958'
