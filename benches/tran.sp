@@ -1,4 +1,4 @@
-* Ducova whole circuit: coil current, five whole periods from 30 us
+* Ducova whole circuit: calibration, then five whole periods after VALID
 * =============================================================================
 * tran.sp : THD, frequency, amplitude, power and V_CE of the running circuit
 * =============================================================================
@@ -28,13 +28,25 @@ Lcoil    iout coil_mid 20u
 Rcoil    coil_mid coil_ret 1.257
 Vcoil    coil_ret 0 PWL(0 0 1u 1.65)
 
-.meas tran vce_max_v max v(vce_max) from=30u to=110u
+.meas tran vce_max_v max v(vce_max) from=30u to=115u
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 110u 0 20n
+tran 5n 115u 0 20n
 let pwr = v(vdda) * (-i(vdda)) + v(vddd) * (-i(vddd))
-wrdata tran.txt i(vcoil) pwr
+wrdata tran.txt i(vcoil) pwr v(valid)
+
+* code left by the calibration
+let last = length(time) - 1
+let cal_code = 0
+let weight = 1
+foreach bit c0 c1 c2 c3 c4 c5 c6
+  if v(xdut.xcore.$bit)[last] > 0.6
+    let cal_code = cal_code + weight
+  end
+  let weight = 2 * weight
+end
+echo "cal_code = $&cal_code"
 .endc
 .end

@@ -36,5 +36,17 @@ set wr_singlescale
 set wr_vecnames
 tran 5n 125u 0 20n
 wrdata wake.txt i(vcoil) v(valid) v(en)
+
+* code left by the calibration, read just before EN falls
+let cal_code = 0
+let weight = 1
+foreach bit c0 c1 c2 c3 c4 c5 c6
+  meas tran bit_level find v(xdut.xcore.$bit) at=109u
+  if bit_level > 0.6
+    let cal_code = cal_code + weight
+  end
+  let weight = 2 * weight
+end
+echo "cal_code = $&cal_code"
 .endc
 .end

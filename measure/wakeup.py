@@ -5,9 +5,10 @@
 """Usage: wakeup.py FILE [--settle PERCENT]
 
 FILE is a wrdata record (wr_singlescale, wr_vecnames) of time, coil current in A,
-VALID in V and EN in V. The amplitude of each whole period between rising
-crossings is (max - min) / 2; a held level has no crossings, so it never counts
-as settled. The final amplitude is the mean of the last two whole periods before
+VALID in V and EN in V. A whole period runs from any crossing of the midpoint to
+the next crossing in the same direction, so periods start at rising and at
+falling crossings, and its amplitude is (max - min) / 2; a held level has no
+crossings, so it never counts as settled. The final amplitude is the mean of the last two whole periods before
 EN falls again. The crossing level is the midpoint of the last quarter of the
 time EN is high.
 """
@@ -41,11 +42,11 @@ def measure(time, current, valid, enable, settle):
     if np.count_nonzero(tail) < 10:
         raise MeasureError("too few samples while EN is high")
     level = (current[tail].max() + current[tail].min()) / 2
-    edges = rising(time, current, level)
+    edges = np.sort(np.concatenate([rising(time, current, level), rising(time, -current, -level)]))
     edges = edges[(edges > enabled) & (edges < end)]
-    if len(edges) < 4:
-        raise MeasureError(f"{max(len(edges) - 1, 0)} whole periods after EN rises, at least 3 needed")
-    amplitudes = np.array([half_swing(time, current, a, b) for a, b in zip(edges[:-1], edges[1:])])
+    if len(edges) < 8:
+        raise MeasureError(f"{max(len(edges) // 2 - 1, 0)} whole periods after EN rises, at least 3 needed")
+    amplitudes = np.array([half_swing(time, current, a, b) for a, b in zip(edges[:-2], edges[2:])])
     final = amplitudes[-2:].mean()
 
     outside = np.abs(amplitudes / final - 1) > settle / 100

@@ -75,7 +75,67 @@ def test_window_starts_at_from(tmp_path, capsys):
     assert figures(path, capsys, "--from", "0")["thd_pct"] > 1.0
 
 
+def test_second_harmonic_in_phase(tmp_path, capsys):
+    found = figures(record(tmp_path, [(2, 0.012, 0.0)]), capsys)
+    assert found["h2_inphase_pct"] == pytest.approx(1.2, abs=0.01)
+    assert abs(found["h2_quadrature_pct"]) < 0.01
+
+
+def test_second_harmonic_in_quadrature(tmp_path, capsys):
+    found = figures(record(tmp_path, [(2, 0.007, math.pi / 2)]), capsys)
+    assert found["h2_quadrature_pct"] == pytest.approx(0.7, abs=0.01)
+    assert abs(found["h2_inphase_pct"]) < 0.01
+
+
+def test_second_harmonic_sign(tmp_path, capsys):
+    minus = figures(record(tmp_path, [(2, -0.004, 0.0)]), capsys)["h2_inphase_pct"]
+    plus = figures(record(tmp_path, [(2, 0.009, 0.0)]), capsys)["h2_inphase_pct"]
+    assert minus == pytest.approx(-0.4, abs=0.01)
+    assert plus == pytest.approx(0.9, abs=0.01)
+
+
+def test_dc_against_amplitude(tmp_path, capsys):
+    time = uneven_time(100e-6, 20e-9)
+    path = write(tmp_path / "tran.txt", ["time", "i", "p"], time, cosine(time, offset=-12e-6),
+                 np.full_like(time, 1e-3))
+    assert figures(path, capsys)["dc_pct"] == pytest.approx(-12.0, abs=0.05)
+
+
+def valid_record(tmp_path, valid):
+    time = uneven_time(110e-6, 20e-9)
+    current = cosine(time, [(2, 0.05, 0.0)])
+    late = time >= 42e-6
+    current[late] = cosine(time[late])
+    return write(tmp_path / "tran.txt", ["time", "i", "p", "valid"], time, current,
+                 np.full_like(time, 1e-3), valid(time))
+
+
+def test_window_starts_at_valid(tmp_path, capsys):
+    path = valid_record(tmp_path, lambda time: np.where(time > 42e-6, 1.2, 0.0))
+    assert figures(path, capsys, "--from", "0", "--after-valid")["thd_pct"] < 0.05
+    assert figures(path, capsys, "--from", "0")["thd_pct"] > 1.0
+
+
+def test_window_takes_the_later_of_valid_and_from(tmp_path, capsys):
+    path = valid_record(tmp_path, lambda time: np.where(time > 20e-6, 1.2, 0.0))
+    assert figures(path, capsys, "--from", "0", "--after-valid")["thd_pct"] > 1.0
+    assert figures(path, capsys, "--from", "42e-6", "--after-valid")["thd_pct"] < 0.05
+
+
 # Failures
+
+def test_valid_never_high_fails(tmp_path, capsys):
+    path = valid_record(tmp_path, lambda time: np.zeros_like(time))
+    with pytest.raises(SystemExit):
+        thd.main([path, "--after-valid"])
+    assert "VALID" in capsys.readouterr().err
+
+
+def test_valid_column_missing_fails(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        thd.main([record(tmp_path), "--after-valid"])
+    assert "columns" in capsys.readouterr().err
+
 
 def test_negative_power_fails(tmp_path):
     with pytest.raises(SystemExit) as stop:

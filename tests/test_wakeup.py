@@ -38,11 +38,11 @@ def settling(tau):
 # Known answers
 
 def test_settled_envelope(tmp_path, capsys):
-    # Periods start at 17.5 us, 27.5 us, ... and the one from 27.5 us swings 1.25 % short
+    # Periods start every 5 us from 17.5 us, and the one from 27.5 us swings 1.25 % short
     found = figures(wake_record(tmp_path, settling(5e-6), valid_at=50e-6), capsys)
-    assert found["wake_us"] == pytest.approx(27.5, abs=0.1)
+    assert found["wake_us"] == pytest.approx(22.5, abs=0.1)
     assert found["valid_us"] == pytest.approx(40.0, abs=0.1)
-    assert found["valid_margin_us"] == pytest.approx(12.5, abs=0.1)
+    assert found["valid_margin_us"] == pytest.approx(17.5, abs=0.1)
     assert found["valid_clear_ns"] == pytest.approx(200.0, abs=30.0)
 
 
@@ -64,9 +64,9 @@ def test_late_excursion_either_way_counts(tmp_path, capsys, bump):
         level = 100e-6 * np.ones_like(time)
         return np.where((time > 66e-6) & (time < 74e-6), level * bump, level)
 
-    # Only the period from 67.5 us holds the excursion
+    # The periods from 62.5 us and 67.5 us hold the peak at 70 us
     found = figures(wake_record(tmp_path, envelope, valid_at=100e-6), capsys)
-    assert found["wake_us"] == pytest.approx(67.5, abs=0.1)
+    assert found["wake_us"] == pytest.approx(62.5, abs=0.1)
 
 
 def test_start_up_spike_does_not_move_the_level(tmp_path, capsys):
@@ -81,6 +81,21 @@ def test_start_up_spike_does_not_move_the_level(tmp_path, capsys):
     path = write(tmp_path / "spike.txt", ["time", "i", "valid", "en"], time, current, valid, enable)
     found = figures(path, capsys)
     assert found["wake_us"] == pytest.approx(17.5, abs=0.1)
+
+
+def test_held_peak_then_release(tmp_path, capsys):
+    # Held at the peak until 40 us, then running from the peak: the period from
+    # the first falling crossing at 42.5 us is whole and settled.
+    time = uneven_time(120e-6, 20e-9)
+    running = (time > 15e-6) & (time < DISABLE)
+    released = time > 40e-6
+    current = np.where(running, np.where(released, np.cos(2 * math.pi * (time - 40e-6) / PERIOD), 1.0), 0.0) * 100e-6
+    enable = np.where((time > ENABLE) & (time < DISABLE), 1.2, 0.0)
+    valid = np.where((time > 45e-6) & (time < DISABLE + 200e-9), 1.2, 0.0)
+    path = write(tmp_path / "held.txt", ["time", "i", "valid", "en"], time, current, valid, enable)
+    found = figures(path, capsys)
+    assert found["wake_us"] == pytest.approx(32.5, abs=0.1)
+    assert found["valid_margin_us"] == pytest.approx(2.5, abs=0.1)
 
 
 # Failures
