@@ -38,7 +38,7 @@ build/rtl/wake_seq.vvp: rtl/wake_seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
-gates: build/gates/wake_seq.spice
+gates: build/gates/wake_seq.spice build/gates/wake_seq_nodeset.spice
 
 build/gates/wake_seq.json: rtl/wake_seq.sv
 	@mkdir -p $(@D)
@@ -49,6 +49,10 @@ build/gates/wake_seq.json: rtl/wake_seq.sv
 
 build/gates/wake_seq.spice: build/gates/wake_seq.json scripts/gate_spice.py
 	python3 scripts/gate_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice wake_seq $@
+
+# calibrated state at mid-scale code, the starting point of the noise deck
+build/gates/wake_seq_nodeset.spice: build/gates/wake_seq.spice scripts/seq_nodeset.py
+	python3 scripts/seq_nodeset.py $< xdut.xseq 64 $@
 
 # ------------------------------------------------------------------------------
 # V_CE probes of every npn13G2 in the top level

@@ -8,6 +8,7 @@
 * current and at u = 1 the window comparator sits on its threshold.
 .include ../circuits/ducova.spice
 .include ../build/gates/wake_seq.spice
+.include ../build/gates/wake_seq_nodeset.spice
 .param hbt_selft=1
 .param vddd=1.2
 
@@ -41,6 +42,16 @@ let tmp = v(xdut.vh)
 set vh = $&tmp
 let tmp = v(xdut.vl)
 set vl = $&tmp
+
+* held shape over the whole window, u = 0 to 1 in 40 steps
+let step = ($vl - $vh) / 40
+dc vhold $vh $vl $&step
+let u = ($vh - v-sweep) / ($vh - $vl)
+let icoil = i(vcoil)
+setscale u
+set wr_singlescale
+set wr_vecnames
+wrdata held.txt icoil
 
 * triangle bottom (u = 0.01)
 let level = $vh - 0.01 * ($vh - $vl)
