@@ -19,8 +19,12 @@ RENBH  ENBDRV  ENBH    1k
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
-XBIAS  VDDA 0 ENH ENBH READYH IUN_TRI IUP_TRI IUP_SQ IUN_EXP IZN_VG IZP_VG
-+      IUN_OUT IUP_OUT CORE CORE ptat_bias
+XBIAS  VDDA 0 ENH ENBH READYH IUN_TRI IUP_TRI IUP_SQ IUN_EXP IZN_VG IUP_VG
++      IUN_OUT IUP_OUT IUP_DET IUP_TIM CORE CORE VBE VBE ptat_bias
+
+* calibration bias outputs into the diodes of their idle cells
+XMLDET IUP_DET IUP_DET 0       0     sg13_hv_nmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMLTIM IUP_TIM IUP_TIM 0       0     sg13_hv_nmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 CRDY   READYH  0       20f
 
 * Triangle outputs into the diode loads that tri_osc would present
@@ -56,9 +60,13 @@ VSQ1   ISQ1    SQ1     0
 VSQ2   ISQ2    SQ2     0
 XEXP   VDDEXP 0 ENH ENBH IUN_EXP ISQ1 SUME EXPBUF EXPBUF          expamp
 VEXP   ISUM    SUME    0
-XVG    VDDVG  0 ENH ENBH IZN_VG IZP_VG ISQ2 SUMV                  vgmirror
+* code 64, mid-scale
+XVG    VDDVG  0 ENH ENBH IZN_VG IUP_VG ISQ2 SUMV 0 0 0 0 0 0 VDDA
++      VDDA VDDA VDDA VDDA VDDA VDDA 0                                 vgmirror
 VCMP   ISUM    SUMV    0
-XOUT   VDDOUT 0 ENH ENBH IUN_OUT IUP_OUT ISUM IOUT                outstage
+* replica off, into the detector load
+XOUT   VDDOUT 0 ENH ENBH IUN_OUT IUP_OUT ISUM IOUT 0 VDDA IREP        outstage
+RREP   IREP    0       20k
 
 * ------------------------------------------------------------------------------
 * Coil returned to 1.65 V

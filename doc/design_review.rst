@@ -63,11 +63,11 @@ at a corner) or minor.
      - V_T / R sets the amplitude, which spreads to 67 uA and 139 uA
        against rows of 65 uA and 140 uA.
      - serious
-     - Planned: I_E, I_a and I_sub from the flat current I_Z. Simulation
-       showed that this moves c with temperature, because I_sq is PTAT, so
-       I_E, I_sub and the mean sink come from I_U, and the amplitude
-       follows V_T / R (tran bench on the schematic: 65.0 uA at the slow
-       corner, 130.1 uA at the fast corner).
+     - I_E, I_a, I_sub and the mean sink come from the flat current I_Z,
+       and I_p, I_B, I_b and I_0 from the PTAT current I_U, so E_p and
+       c are ratios and the amplitude spreads with rppd alone. The first
+       cut had I_b on I_Z, which moved c with temperature, and took I_E
+       from I_U for that reason.
      - ``amplitude`` rows at every corner
    * - R7
      - A glitch on ready stops the comparator clock, so VALID stays high
@@ -109,16 +109,42 @@ at a corner) or minor.
        distribution.
      - ``thd_mismatch`` row, 30 samples at the typical corner
    * - R13
-     - The specification binds THD under mismatch before trim, and a
-       second-harmonic servo on I_a is the known remedy (0.4 % to 0.9 %),
-       yet the plan leaves it out. Squarer gain sigma of 20 % / sqrt(n)
-       needs n of at least 25 to keep E_p within the servo's 12 % range at
-       three sigma.
+     - 30 samples at the typical corner with 4 units per element gave a
+       median THD of 3.82 % and a worst of 15.2 % (tran bench, schematic).
+       The open-loop law keeps a worst of 30 above 1 % even at 256 units.
      - fatal
-     - Not built yet. The servo, with its wake-up, stability and noise
-       budgets and n chosen against its range, is listed in
-       ``signoff/pending`` and changes vgmirror, the core and the model.
-     - ``thd_mismatch`` row once the servo exists
+     - A shape calibration at every wake-up nulls the held second harmonic
+       with a 7-bit DAC on I_a. The squarer loop and the I_sq1 output
+       element use 16 units, so E_p, which the calibration cannot reach,
+       stays within 5.3 % sigma.
+     - ``thd_mismatch`` (30 samples), ``thd`` at every corner, tran goal
+       ``h2_inphase``
+   * - R14
+     - The pedestal I_0 passes through vgmirror, so a held f(0) taken once
+       at mid-scale reads 0.1 (c - c_mid) I_E at every other code and the
+       search overshoots each correction by 25 %.
+     - fatal
+     - The three held values of each decision are taken at its trial code,
+       so the pedestal term cancels in e. The calibration takes 21 steps of
+       two timer periods.
+     - tran and wake benches (code printed), ``thd_mismatch``
+   * - R17
+     - A 4-unit I_sq1 output element sets E_p directly (5 % sigma), and
+       ln N of a 4 : 32 core adds 2.6 %, so E_p spreads 7.5 %.
+     - serious
+     - The I_sq1 element uses 16 units like the loop. The PTAT core runs
+       equal arrays of 24 units at an 8 : 1 MOS current ratio, so ln N
+       holds 1.4 % from the HBTs and 0.6 % from the MOS ratio, and I_U is
+       copied by MOS mirrors from the core branch.
+     - noise bench goal ``ep_held`` at every corner, ``thd_mismatch``
+   * - R18
+     - The held shape moves e by 0.98 I_E per unit of u at the midpoint, so
+       a quarter LSB is a V_M tap error of 0.035 % of the window, and a
+       ladder built for 0.1 % costs 0.7 LSB at one sigma.
+     - serious
+     - The V_M tap has its own budget (0.03 % sigma) and is built from
+       several wide rppd instances in common centroid.
+     - triangle bench figure of the V_M tap under mismatch, shapedet bench
 
 Two minor findings were also taken into the plan. An amplitude read from a
 held level looks settled before the oscillator starts, so amplitudes are

@@ -79,10 +79,10 @@ C {sg13g2_pr/rppd.sym} 2540 200 0 0 {name=RZ w=2e-6 l=2.04e-6 model=rppd body=VS
 C {lab_pin.sym} 2540 170 0 0 {name=l35 lab=EXPBUF_O}
 C {lab_pin.sym} 2540 230 0 0 {name=l36 lab=COMP}
 T {300 ohm, zero near 120 MHz} 2520 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=RA w=4e-6 l=5.43e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=RA w=4e-6 l=5.73e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 370 0 0 {name=l37 lab=BREF}
 C {lab_pin.sym} 200 430 0 0 {name=l38 lab=ISQ1}
-T {R_A = 370 ohm, set so that the coil current fits E_p = 1.14} 180 445 0 0 0.2 0.2 {}
+T {R_A = 390 ohm, set so that the coil current fits E_p = 1.14 with the 16-unit squarer} 180 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 460 400 0 0 {name=QOa model=npn13G2 spiceprefix=X Nx=1
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
 C {lab_pin.sym} 480 370 0 1 {name=l39 lab=COUT}

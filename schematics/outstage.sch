@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {outstage: cascoded hv PMOS diode at ISUM, 36 : 5 cascoded PMOS mirror into IOUT, I_U-derived I_sub source and cascoded hv NMOS mean sink} 0 -400 0 0 0.4 0.4 {}
+T {outstage: cascoded hv PMOS diode at ISUM, 36 : 5 cascoded PMOS mirror into IOUT, I_U-derived I_sub source, cascoded hv NMOS mean sink and a switched 1 : 1 replica into IREP} 0 -400 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -260 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -220 0 0 {name=p3 lab=ENH}
@@ -13,6 +13,9 @@ C {iopin.sym} -400 -140 0 0 {name=p5 lab=IUN_OUT}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=IUP_OUT}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=ISUM}
 C {iopin.sym} -400 -20 0 0 {name=p8 lab=IOUT}
+C {ipin.sym} -400 20 0 0 {name=p9 lab=CALH}
+C {ipin.sym} -400 60 0 0 {name=p10 lab=CALBH}
+C {iopin.sym} -400 100 0 0 {name=p11 lab=IREP}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MZP l=8u w=8u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
@@ -188,3 +191,100 @@ C {lab_pin.sym} 1300 810 0 1 {name=l91 lab=VCN}
 C {lab_pin.sym} 1260 840 0 0 {name=l92 lab=ENBH}
 C {lab_pin.sym} 1300 870 0 1 {name=l93 lab=VSS}
 C {lab_pin.sym} 1300 840 0 1 {name=l94 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1120 0 0 {name=MR l=0.5u w=4u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 20 1090 0 1 {name=l95 lab=VDDA}
+C {lab_pin.sym} -20 1120 0 0 {name=l96 lab=ISUM}
+C {lab_pin.sym} 20 1150 0 1 {name=l97 lab=RD}
+C {lab_pin.sym} 20 1120 0 1 {name=l98 lab=VDDA}
+T {replica of MD, 1 : 1} 40 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 1120 0 0 {name=MCR l=0.5u w=8u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {lab_pin.sym} 340 1090 0 1 {name=l99 lab=RD}
+C {lab_pin.sym} 300 1120 0 0 {name=l100 lab=VCR}
+C {lab_pin.sym} 340 1150 0 1 {name=l101 lab=IREP}
+C {lab_pin.sym} 340 1120 0 1 {name=l102 lab=RD}
+T {cascode as MCD and MCO, so IREP follows the coil} 360 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 1120 0 0 {name=MBR l=0.5u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.544p ad=0.544p ps=3.88u pd=3.88u}
+C {lab_pin.sym} 660 1090 0 1 {name=l103 lab=SBR}
+C {lab_pin.sym} 620 1120 0 0 {name=l104 lab=VCR}
+C {lab_pin.sym} 660 1150 0 1 {name=l105 lab=VCR}
+C {lab_pin.sym} 660 1120 0 1 {name=l106 lab=SBR}
+T {copy of the VCP bias, own line} 680 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 1120 0 0 {name=MNBR l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {lab_pin.sym} 980 1090 0 1 {name=l107 lab=BR}
+C {lab_pin.sym} 940 1120 0 0 {name=l108 lab=GB}
+C {lab_pin.sym} 980 1150 0 1 {name=l109 lab=VSS}
+C {lab_pin.sym} 980 1120 0 1 {name=l110 lab=VSS}
+T {2 uA} 1000 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 1120 0 0 {name=MNCR l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1300 1090 0 1 {name=l111 lab=VCR}
+C {lab_pin.sym} 1260 1120 0 0 {name=l112 lab=CALH}
+C {lab_pin.sym} 1300 1150 0 1 {name=l113 lab=BR}
+C {lab_pin.sym} 1300 1120 0 1 {name=l114 lab=VSS}
+T {bias on only while CALH is high} 1320 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1120 0 0 {name=MPCR l=30u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 1620 1090 0 1 {name=l115 lab=VDDA}
+C {lab_pin.sym} 1580 1120 0 0 {name=l116 lab=CALH}
+C {lab_pin.sym} 1620 1150 0 1 {name=l117 lab=VCR}
+C {lab_pin.sym} 1620 1120 0 1 {name=l118 lab=VDDA}
+T {weak pull-up, about 1 uA, ramps the replica off in 0.5 us} 1640 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1920 1120 0 0 {name=MNRP l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1940 1090 0 1 {name=l119 lab=IREP}
+C {lab_pin.sym} 1900 1120 0 0 {name=l120 lab=CALBH}
+C {lab_pin.sym} 1940 1150 0 1 {name=l121 lab=VSS}
+C {lab_pin.sym} 1940 1120 0 1 {name=l122 lab=VSS}
+T {holds IREP at VSS while off} 1960 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2240 1120 0 0 {name=MD6 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2260 1090 0 1 {name=l123 lab=VDDA}
+C {lab_pin.sym} 2220 1120 0 0 {name=l124 lab=ENH}
+C {lab_pin.sym} 2260 1150 0 1 {name=l125 lab=VCR}
+C {lab_pin.sym} 2260 1120 0 1 {name=l126 lab=VDDA}
+T {parks VCR} 2280 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=RBR w=0.5e-6 l=336e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1370 0 0 {name=l127 lab=VDDA}
+C {lab_pin.sym} 0 1430 0 0 {name=l128 lab=SBR}
+T {as RBP} 40 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 1400 0 0 {name=CR model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 320 1370 0 0 {name=l129 lab=VDDA}
+C {lab_pin.sym} 320 1430 0 0 {name=l130 lab=VCR}
+T {VCR slews in about 1 us, so the coil does not ring} 360 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2240 1400 0 0 {name=CG model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2240 1370 0 0 {name=l131 lab=GB}
+C {lab_pin.sym} 2240 1430 0 0 {name=l132 lab=VSS}
+T {with MRG, keeps the switching charge of MNBR off IUP_OUT} 2280 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1920 1400 0 0 {name=MRG l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 1940 1370 0 1 {name=l133 lab=IUP_OUT}
+C {lab_pin.sym} 1900 1400 0 0 {name=l134 lab=VDDA}
+C {lab_pin.sym} 1940 1430 0 1 {name=l135 lab=GB}
+C {lab_pin.sym} 1940 1400 0 1 {name=l136 lab=VSS}
+T {long, the resistor of the GB filter} 1960 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 640 1400 0 0 {name=CW11 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 640 1370 0 0 {name=l137 lab=RD}
+C {lab_pin.sym} 640 1430 0 0 {name=l138 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 960 1400 0 0 {name=CW12 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 960 1370 0 0 {name=l139 lab=VCR}
+C {lab_pin.sym} 960 1430 0 0 {name=l140 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1280 1400 0 0 {name=CW13 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1280 1370 0 0 {name=l141 lab=SBR}
+C {lab_pin.sym} 1280 1430 0 0 {name=l142 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1600 1400 0 0 {name=CW14 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1600 1370 0 0 {name=l143 lab=IREP}
+C {lab_pin.sym} 1600 1430 0 0 {name=l144 lab=VSS}
+T {route to shapedet} 1640 1440 0 0 0.2 0.2 {}

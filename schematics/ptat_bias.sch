@@ -457,9 +457,9 @@ C {lab_pin.sym} 1920 2270 0 0 {name=l266 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2240 2240 0 0 {name=CW6 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 2240 2210 0 0 {name=l267 lab=NU}
 C {lab_pin.sym} 2240 2270 0 0 {name=l268 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2520 0 0 {name=MZU l=8u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2520 0 0 {name=MZU l=8u w=12.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.08p ad=4.08p ps=24.68u pd=24.68u}
+as=4.25p ad=4.25p ps=25.68u pd=25.68u}
 C {lab_pin.sym} 20 2490 0 1 {name=l269 lab=NZ}
 C {lab_pin.sym} -20 2520 0 0 {name=l270 lab=CORE_O}
 C {lab_pin.sym} 20 2550 0 1 {name=l271 lab=VDDA}
@@ -496,10 +496,10 @@ C {lab_pin.sym} 1260 2520 0 0 {name=l286 lab=VBE_I}
 C {lab_pin.sym} 1300 2550 0 1 {name=l287 lab=B4}
 C {lab_pin.sym} 1300 2520 0 1 {name=l288 lab=VSS}
 T {follower, closes the V_BE loop on R3, gate on VBE_I} 1320 2560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 2520 0 0 {name=R3 w=0.5e-6 l=236e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 2520 0 0 {name=R3 w=0.5e-6 l=227e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 2490 0 0 {name=l289 lab=B4}
 C {lab_pin.sym} 1600 2550 0 0 {name=l290 lab=VSS}
-T {CTAT share V_BE / R3, about 5.6 uA} 1640 2560 0 0 0.2 0.2 {}
+T {CTAT share V_BE / R3, about 5.8 uA} 1640 2560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1920 2520 0 0 {name=CC4 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1920 2490 0 0 {name=l291 lab=VBE_O}
 C {lab_pin.sym} 1920 2550 0 0 {name=l292 lab=VSS}

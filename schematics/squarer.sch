@@ -121,7 +121,7 @@ C {lab_pin.sym} 1780 370 0 1 {name=l65 lab=ISQ2}
 C {lab_pin.sym} 1740 400 0 0 {name=l66 lab=BASE4}
 C {lab_pin.sym} 1780 430 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 1780 400 0 1 {name=l68 lab=VSS}
-T {output to vgmirror, 4 units, I_sq2 = I_sq1 / 4, the calibration absorbs its draw} 1740 445 0 0 0.2 0.2 {}
+T {output to vgmirror, 16 units with Q5e to Q5p, because the split pair of vgmirror has a gain below one} 1740 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2020 400 0 0 {name=Q5b model=npn13G2 spiceprefix=X Nx=1
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
 C {lab_pin.sym} 2040 370 0 1 {name=l69 lab=ISQ2}
@@ -156,14 +156,14 @@ C {lab_pin.sym} 440 600 0 0 {name=l86 lab=IUP_SQ}
 C {lab_pin.sym} 480 630 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 480 600 0 1 {name=l88 lab=VSS}
 T {pedestal I_0 = 8 uA} 440 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 600 0 0 {name=MN4 l=4u w=3.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 600 0 0 {name=MN4 l=4u w=12.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.088p ad=1.088p ps=7.08u pd=7.08u}
+as=4.35p ad=4.35p ps=26.3u pd=26.3u}
 C {lab_pin.sym} 740 570 0 1 {name=l89 lab=ISQ2}
 C {lab_pin.sym} 700 600 0 0 {name=l90 lab=IUP_SQ}
 C {lab_pin.sym} 740 630 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 740 600 0 1 {name=l92 lab=VSS}
-T {pedestal I_0 / 4 = 2 uA, scaled with the 4-unit element} 700 645 0 0 0.2 0.2 {}
+T {pedestal I_0 = 8 uA} 700 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 980 600 0 0 {name=MN5 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -345,7 +345,7 @@ C {lab_pin.sym} 2540 1030 0 0 {name=l190 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 200 1200 0 0 {name=C5 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 200 1170 0 0 {name=l191 lab=ISQ1}
 C {lab_pin.sym} 200 1230 0 0 {name=l192 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 460 1200 0 0 {name=C6 model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 460 1200 0 0 {name=C6 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 460 1170 0 0 {name=l193 lab=ISQ2}
 C {lab_pin.sym} 460 1230 0 0 {name=l194 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 720 1200 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
@@ -656,3 +656,75 @@ C {lab_pin.sym} 3080 2270 0 1 {name=l1188 lab=ISQ1}
 C {lab_pin.sym} 3040 2300 0 0 {name=l1189 lab=BASE4}
 C {lab_pin.sym} 3080 2330 0 1 {name=l1190 lab=VSS}
 C {lab_pin.sym} 3080 2300 0 1 {name=l1191 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 200 2500 0 0 {name=Q5e model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 220 2470 0 1 {name=l2000 lab=ISQ2}
+C {lab_pin.sym} 180 2500 0 0 {name=l2001 lab=BASE4}
+C {lab_pin.sym} 220 2530 0 1 {name=l2002 lab=VSS}
+C {lab_pin.sym} 220 2500 0 1 {name=l2003 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 460 2500 0 0 {name=Q5f model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 480 2470 0 1 {name=l2004 lab=ISQ2}
+C {lab_pin.sym} 440 2500 0 0 {name=l2005 lab=BASE4}
+C {lab_pin.sym} 480 2530 0 1 {name=l2006 lab=VSS}
+C {lab_pin.sym} 480 2500 0 1 {name=l2007 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 720 2500 0 0 {name=Q5g model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 740 2470 0 1 {name=l2008 lab=ISQ2}
+C {lab_pin.sym} 700 2500 0 0 {name=l2009 lab=BASE4}
+C {lab_pin.sym} 740 2530 0 1 {name=l2010 lab=VSS}
+C {lab_pin.sym} 740 2500 0 1 {name=l2011 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 980 2500 0 0 {name=Q5h model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 1000 2470 0 1 {name=l2012 lab=ISQ2}
+C {lab_pin.sym} 960 2500 0 0 {name=l2013 lab=BASE4}
+C {lab_pin.sym} 1000 2530 0 1 {name=l2014 lab=VSS}
+C {lab_pin.sym} 1000 2500 0 1 {name=l2015 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1240 2500 0 0 {name=Q5i model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 1260 2470 0 1 {name=l2016 lab=ISQ2}
+C {lab_pin.sym} 1220 2500 0 0 {name=l2017 lab=BASE4}
+C {lab_pin.sym} 1260 2530 0 1 {name=l2018 lab=VSS}
+C {lab_pin.sym} 1260 2500 0 1 {name=l2019 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1500 2500 0 0 {name=Q5j model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 1520 2470 0 1 {name=l2020 lab=ISQ2}
+C {lab_pin.sym} 1480 2500 0 0 {name=l2021 lab=BASE4}
+C {lab_pin.sym} 1520 2530 0 1 {name=l2022 lab=VSS}
+C {lab_pin.sym} 1520 2500 0 1 {name=l2023 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1760 2500 0 0 {name=Q5k model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 1780 2470 0 1 {name=l2024 lab=ISQ2}
+C {lab_pin.sym} 1740 2500 0 0 {name=l2025 lab=BASE4}
+C {lab_pin.sym} 1780 2530 0 1 {name=l2026 lab=VSS}
+C {lab_pin.sym} 1780 2500 0 1 {name=l2027 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2020 2500 0 0 {name=Q5l model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 2040 2470 0 1 {name=l2028 lab=ISQ2}
+C {lab_pin.sym} 2000 2500 0 0 {name=l2029 lab=BASE4}
+C {lab_pin.sym} 2040 2530 0 1 {name=l2030 lab=VSS}
+C {lab_pin.sym} 2040 2500 0 1 {name=l2031 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2280 2500 0 0 {name=Q5m model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 2300 2470 0 1 {name=l2032 lab=ISQ2}
+C {lab_pin.sym} 2260 2500 0 0 {name=l2033 lab=BASE4}
+C {lab_pin.sym} 2300 2530 0 1 {name=l2034 lab=VSS}
+C {lab_pin.sym} 2300 2500 0 1 {name=l2035 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2540 2500 0 0 {name=Q5n model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 2560 2470 0 1 {name=l2036 lab=ISQ2}
+C {lab_pin.sym} 2520 2500 0 0 {name=l2037 lab=BASE4}
+C {lab_pin.sym} 2560 2530 0 1 {name=l2038 lab=VSS}
+C {lab_pin.sym} 2560 2500 0 1 {name=l2039 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2800 2500 0 0 {name=Q5o model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 2820 2470 0 1 {name=l2040 lab=ISQ2}
+C {lab_pin.sym} 2780 2500 0 0 {name=l2041 lab=BASE4}
+C {lab_pin.sym} 2820 2530 0 1 {name=l2042 lab=VSS}
+C {lab_pin.sym} 2820 2500 0 1 {name=l2043 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 3060 2500 0 0 {name=Q5p model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=\{hbt_selft\}"}
+C {lab_pin.sym} 3080 2470 0 1 {name=l2044 lab=ISQ2}
+C {lab_pin.sym} 3040 2500 0 0 {name=l2045 lab=BASE4}
+C {lab_pin.sym} 3080 2530 0 1 {name=l2046 lab=VSS}
+C {lab_pin.sym} 3080 2500 0 1 {name=l2047 lab=VSS}
