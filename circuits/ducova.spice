@@ -34,8 +34,8 @@ xvgm         VDDA VSS ENH ENBH IZN_VG IUP_VG ISQ2 ISUM
 xout         VDDA VSS ENH ENBH IZN_OUT IZP_OUT ISUM IOUT CALH CALBH IREP  outstage
 
 * shape calibration
-xdet         VDDA VSS CALH CALBH SMP0H SMP0BH SMPMH SMPMBH SMP1H SMP1BH
-+            CMPH CMPBH IUP_DET IREP DECH                                shapedet
+xdet         VDDA VSS CALH CALBH SEL0H SEL0BH SELMH SELMBH SEL1H SEL1BH
++            CALCLKH CMPH CMPBH IUP_DET IREP DECH                        shapedet
 xtimer       VDDA VSS TONH TONBH READYH IUP_TIM CALCLKH                  caltimer
 
 * sequencer inputs into 1.2 V
@@ -46,8 +46,8 @@ xshift_dec   VDDD VSS DECH DECL                                          lvl_dow
 
 * sequencer
 xseq         CLKL CALCLKL EN READYL DECL
-+            VALID C0 C1 C2 C3 C4 C5 C6 SEL0 SELM SEL1 SMP0 SMPM SMP1
-+            CMP CAL TON RUN VDDD VSS                                    wake_seq
++            VALID C0 C1 C2 C3 C4 C5 C6 SEL0 SELM SEL1 CMP CAL TON RUN
++            VDDD VSS                                                    wake_seq
 
 * sequencer outputs into VDDA
 xshift_c0    VDDA VDDD VSS C0   D0H    D0BH                              lvl_up
@@ -60,9 +60,6 @@ xshift_c6    VDDA VDDD VSS C6   D6H    D6BH                              lvl_up
 xshift_sel0  VDDA VDDD VSS SEL0 SEL0H  SEL0BH                            lvl_up
 xshift_selm  VDDA VDDD VSS SELM SELMH  SELMBH                            lvl_up
 xshift_sel1  VDDA VDDD VSS SEL1 SEL1H  SEL1BH                            lvl_up
-xshift_smp0  VDDA VDDD VSS SMP0 SMP0H  SMP0BH                            lvl_up
-xshift_smpm  VDDA VDDD VSS SMPM SMPMH  SMPMBH                            lvl_up
-xshift_smp1  VDDA VDDD VSS SMP1 SMP1H  SMP1BH                            lvl_up
 xshift_cmp   VDDA VDDD VSS CMP  CMPH   CMPBH                             lvl_up
 xshift_cal   VDDA VDDD VSS CAL  CALH   CALBH                             lvl_up
 xshift_ton   VDDA VDDD VSS TON  TONH   TONBH                             lvl_up

@@ -4,20 +4,20 @@
 * The RTL is compiled by make into build/rtl/wake_seq.vvp. A bridge with equal
 * thresholds gives no unknown state, so an input edge is never counted twice.
 * d_cosim takes a vector port most significant bit first. The pins follow the
-* order of the gate netlist, sense_0 to sense_4 then drive_0 to drive_17.
+* order of the gate netlist, sense_0 to sense_4 then drive_0 to drive_14.
 
 .subckt wake_seq sense_0 sense_1 sense_2 sense_3 sense_4
 + drive_0 drive_1 drive_2 drive_3 drive_4 drive_5 drive_6 drive_7 drive_8
-+ drive_9 drive_10 drive_11 drive_12 drive_13 drive_14 drive_15 drive_16 drive_17
++ drive_9 drive_10 drive_11 drive_12 drive_13 drive_14
 + VDDD VSS
 .model wake_seq_in  adc_bridge(in_low=0.6 in_high=0.6)
 .model wake_seq_out dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)
 .model wake_seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_seq.vvp"]
 asample  [sense_4 sense_3 sense_2 sense_1 sense_0] [s4 s3 s2 s1 s0] wake_seq_in
 alogic   [s4 s3 s2 s1 s0]
-+        [d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] wake_seq_rtl
-adrive   [d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
-+        [a17 a16 a15 a14 a13 a12 a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0] wake_seq_out
++        [d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] wake_seq_rtl
+adrive   [d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
++        [a14 a13 a12 a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0] wake_seq_out
 
 * output drivers of the size of a standard cell
 R0  a0  drive_0  2k
@@ -35,7 +35,4 @@ R11 a11 drive_11 2k
 R12 a12 drive_12 2k
 R13 a13 drive_13 2k
 R14 a14 drive_14 2k
-R15 a15 drive_15 2k
-R16 a16 drive_16 2k
-R17 a17 drive_17 2k
 .ends wake_seq

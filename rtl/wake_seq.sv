@@ -4,11 +4,10 @@
 `timescale 1ns / 1ps
 
 // sense : clk (comparator), calclk (timer), en, ready, dec (detector, 1 for e < 0)
-// drive : valid, code[6:0], sel (u = 0, 0.5, 1), smp (same order), cmp, cal,
-//         timer_on, run
+// drive : valid, code[6:0], sel (u = 0, 0.5, 1), cmp, cal, timer_on, run
 module wake_seq (
     input  logic [4:0]  sense,
-    output logic [17:0] drive
+    output logic [14:0] drive
 );
 
     logic clk, calclk, en, ready, dec;
@@ -19,60 +18,45 @@ module wake_seq (
     assign clear_n = en & ready;
 
     // ---------------------------------------------------------------------
-    // Calibration state, one step is two timer periods
+    // Calibration steps, one timer period each
     // ---------------------------------------------------------------------
+    // A decision is three tap steps and a compare step. The detector tracks
+    // the selected tap in the low half of a tap step, so the sample is taken
+    // on the rising edge that ends the step.
     logic [1:0] release_sync;
-    logic       running, last, done;
+    logic       running, done;
     logic [2:0] decision;          // 0 to 6, bit 6 - decision on trial
-    logic [1:0] step;              // tap step within a decision
-    logic       half;              // 0 settles, 1 tracks the sample
+    logic [1:0] step;              // 0 to 2 taps, 3 compare
     logic [6:0] code;
 
-    logic       running_next, last_next, done_next, half_next;
+    logic       running_next, done_next;
     logic [2:0] decision_next;
     logic [1:0] step_next;
     logic [6:0] code_next;
-    logic       compare_now;
+    logic       released, compare_now, last_decision;
 
-    logic released, odd_decision;
-    assign released     = release_sync[0];
-    assign odd_decision = decision_next[0];
-
-    assign compare_now = running & ((~half & step == 2'd0 & decision != 3'd0) | last);
+    assign released      = release_sync[1];
+    assign compare_now   = running & (step == 2'd3);
+    assign last_decision = decision == 3'd6;
 
     always_comb begin
         running_next  = running;
-        last_next     = last;
         done_next     = done;
-        half_next     = half;
         step_next     = step;
         decision_next = decision;
         code_next     = code;
 
-        // keep or drop the bit on trial, then try the next one
-        if (compare_now && last) begin
-            code_next[3'd6 - decision] = dec;
-        end else if (compare_now) begin
-            code_next[3'd7 - decision] = dec;
-            code_next[3'd6 - decision] = 1'b1;
-        end
-
         if (running) begin
-            if (last) begin
-                running_next = 1'b0;
-                last_next    = 1'b0;
-                done_next    = 1'b1;
-            end else if (!half) begin
-                half_next = 1'b1;
-            end else begin
-                half_next = 1'b0;
-                if (step != 2'd2) begin
-                    step_next = step + 2'd1;
-                end else if (decision != 3'd6) begin
-                    step_next     = 2'd0;
-                    decision_next = decision + 3'd1;
+            step_next = step + 2'd1;
+            if (compare_now) begin
+                // keep or drop the bit on trial, then try the next one
+                code_next[3'd6 - decision] = dec;
+                if (last_decision) begin
+                    running_next = 1'b0;
+                    done_next    = 1'b1;
                 end else begin
-                    last_next = 1'b1;
+                    code_next[3'd5 - decision] = 1'b1;
+                    decision_next = decision + 3'd1;
                 end
             end
         end else if (!done && released) begin
@@ -80,52 +64,50 @@ module wake_seq (
         end
     end
 
-    // Outputs are registered from the next state, so the analog switches
-    // never see a decoding glitch.
+    // Taps run V_H, V_M, V_L, then back, so a decision starts on the tap the
+    // last one ended on. Outputs are registered from the next state, so the
+    // analog switches never see a decoding glitch.
+    logic       odd_decision;
     logic [1:0] tap_next;
-    logic [2:0] sel_next, smp_next;
+    logic [2:0] sel_next;
     logic       cmp_next;
 
+    assign odd_decision = decision_next[0];
+
     always_comb begin
-        tap_next = odd_decision ? 2'd2 - step_next : step_next;
-        if (last_next)
-            tap_next = 2'd2;
+        if (step_next == 2'd3)
+            tap_next = odd_decision ? 2'd0 : 2'd2;
+        else
+            tap_next = odd_decision ? 2'd2 - step_next : step_next;
         sel_next = done_next ? 3'b000 : 3'b001 << tap_next;
-        if (!running_next)
-            sel_next = done_next ? 3'b000 : 3'b001;
-        smp_next = (running_next & half_next & ~last_next) ? 3'b001 << tap_next : 3'b000;
-        cmp_next = running_next & ((~half_next & step_next == 2'd0 & decision_next != 3'd0) | last_next);
+        if (!running_next && !done_next)
+            sel_next = 3'b001;
+        cmp_next = running_next & (step_next == 2'd3);
     end
 
-    logic [2:0] sel, smp;
+    logic [2:0] sel;
     logic       cmp, cal, timer_on;
 
     always_ff @(posedge calclk or negedge clear_n) begin
         if (!clear_n) begin
             release_sync <= 2'b00;
             running      <= 1'b0;
-            last         <= 1'b0;
             done         <= 1'b0;
-            half         <= 1'b0;
             step         <= 2'd0;
             decision     <= 3'd0;
             code         <= 7'b1000000;
             sel          <= 3'b001;
-            smp          <= 3'b000;
             cmp          <= 1'b0;
             cal          <= 1'b0;
             timer_on     <= 1'b1;
         end else begin
             release_sync <= {release_sync[0], 1'b1};
             running      <= running_next;
-            last         <= last_next;
             done         <= done_next;
-            half         <= half_next;
             step         <= step_next;
             decision     <= decision_next;
             code         <= code_next;
             sel          <= sel_next;
-            smp          <= smp_next;
             cmp          <= cmp_next;
             cal          <= ~done_next;
             timer_on     <= ~done_next;
@@ -144,6 +126,6 @@ module wake_seq (
             valid <= 1'b1;
     end
 
-    assign drive = {done, timer_on, cal, cmp, smp, sel, code, valid};
+    assign drive = {done, timer_on, cal, cmp, sel, code, valid};
 
 endmodule

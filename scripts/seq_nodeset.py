@@ -6,8 +6,8 @@
 
 An operating point with the clocks stopped leaves every flop of the gate netlist
 free, so the noise deck starts its Newton iteration from the state after a
-calibration: the outputs of wake_seq at VALID high, C_T released, the selects,
-samples and calibration supplies off, and the code CODE. Each flop holds its
+calibration: the outputs of wake_seq at VALID high, C_T released, the selects and
+the calibration supplies off, and the code CODE. Each flop holds its
 state on its slave node (net5, with net2 its complement). A flop whose output
 reaches a port through one inverter holds the inverse.
 """
@@ -19,11 +19,11 @@ INVERTER = "sg13g2_inv_1"
 
 
 def outputs(code):
-    """drive vector of wake_seq after calibration: valid, code, sel, smp, cmp, cal, timer_on, run."""
-    state = {0: 1, 17: 1}
+    """drive vector of wake_seq after calibration: valid, code, sel, cmp, cal, timer_on, run."""
+    state = {0: 1, 14: 1}
     for bit in range(7):
         state[1 + bit] = (code >> bit) & 1
-    for index in range(8, 17):
+    for index in range(8, 14):
         state[index] = 0
     return state
 
