@@ -127,3 +127,53 @@ instance written over two lines (ptat_bias and tri_osc) lost its cell name
 and the PTAT core's npn13G2 were not probed. Continuation lines are now
 joined before the instances are read, and 18 collector-emitter pairs are
 probed in place of 15.
+
+14. PTAT core slow to settle at an 8 : 1 current ratio
+======================================================
+
+With equal arrays of 16 units and the core diode at 1.25 uA, the startup
+bench showed the bias outputs 3.3 times too high 1 us after the kick and
+settling within 1 % only 7.6 us after EN, while ready rose after 0.6 us
+(typical corner). The core diode drove about 15 pF of mirror gates, which
+put the loop pole near 400 kHz. The kick device was lengthened to 1 um by
+10 um, the core current doubled to 2.5 uA at a 64 um2 diode, and the copies
+taken from the core gate were halved in area for the same currents. The
+outputs now settle 2.4 us after EN and ready follows at 3.6 us.
+
+15. PTAT core latched with the diode on the Q1 side
+===================================================
+
+Moving the core's PMOS diode to the 8 I_Q branch, to raise its
+transconductance, latched the core at 26 times its current (startup bench,
+typical corner), because the cascode of that branch was then driven from
+the Q2 side and the loop gain no longer fell below one. The diode was put
+back on the Q2 branch.
+
+16. vgmirror gain cannot exceed one
+===================================
+
+With a 4-unit I_sq2 element, I_sq2 is a quarter of I_sq1, and c needs a
+vgmirror gain of about 1.7. The split pair of vgmirror hands the output
+element a share I_a / I_b of the I_sq2 current, which stays below one, and
+the DAC must reach 1.48 times its mid-scale value. The I_sq2 element uses
+16 units like I_sq1, so the mid-scale gain stays at 0.415 and both output
+paths are alike.
+
+17. E_p low with the 16-unit squarer
+====================================
+
+The shaper bench fitted E_p = 1.08 at the typical corner with the 16-unit
+loop and the new bias, against 1.14, and the coil amplitude fell to 90.4 uA.
+R_A was lengthened from 5.43 um to 5.73 um and I_Z raised by 4 %, which gave
+E_p = 1.13 and 98.7 uA (shaper bench, typical corner).
+
+18. Calibration too costly to simulate
+======================================
+
+The first whole-circuit transient with the calibration took 1537 s at the
+typical corner, against 154 s before, and 43 000 of its 54 000 time points
+fell in the 25 us of calibration. Each timer edge cost about 150 points and
+each edge that switched the level shifters and the detector 250 to 400
+points. The calibration steps were cut to one timer period, with the
+detector tracking in the low half of the period, and the three sample lines
+and their level shifters were removed.
