@@ -27,8 +27,12 @@ Rshp_tri   shp_itri     0            1G
 
 Xshp_sq    shp_vdda 0 shp_enh shp_enbh shp_iup_sq shp_itri shp_isq1 shp_isq2 shp_sqbuf_o shp_sqbuf_i squarer
 Xshp_exp   shp_vdda 0 shp_enh shp_enbh shp_iun_exp shp_isq1 shp_isum shp_expbuf_o shp_expbuf_i expamp
-Xshp_vg    shp_vdda 0 shp_enh shp_enbh shp_izn_vg shp_izp_vg shp_isq2 shp_isum vgmirror
-Xshp_out   shp_vdda 0 shp_enh shp_enbh shp_iun_out shp_iup_out shp_isum shp_iout outstage
+* code 64, mid-scale
+Xshp_vg    shp_vdda 0 shp_enh shp_enbh shp_izn_vg shp_izp_vg shp_isq2 shp_isum 0 0 0 0 0 0 shp_vdda
++          shp_vdda shp_vdda shp_vdda shp_vdda shp_vdda shp_vdda 0 vgmirror
+* replica off, into the detector load
+Xshp_out   shp_vdda 0 shp_enh shp_enbh shp_iun_out shp_iup_out shp_isum shp_iout 0 shp_vdda shp_irep outstage
+Rshp_rep   shp_irep     0            20k
 
 * Coil returned to 1.65 V
 Cshp_coil  shp_iout     0            10p
