@@ -35,7 +35,7 @@ xout         VDDA VSS ENH ENBH IZN_OUT IZP_OUT ISUM IOUT CALH CALBH IREP  outsta
 
 * shape calibration
 xdet         VDDA VSS CALH CALBH SEL0H SEL0BH SELMH SELMBH SEL1H SEL1BH
-+            CALCLKH CMPH CMPBH IUP_DET IREP DECH                        shapedet
++            CMPH CMPBH IUP_DET IREP DECH CALCLKH                        shapedet
 xtimer       VDDA VSS TONH TONBH READYH IUP_TIM CALCLKH                  caltimer
 
 * sequencer inputs into 1.2 V

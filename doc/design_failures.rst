@@ -177,3 +177,77 @@ each edge that switched the level shifters and the detector 250 to 400
 points. The calibration steps were cut to one timer period, with the
 detector tracking in the low half of the period, and the three sample lines
 and their level shifters were removed.
+
+19. Replica cascode on the shared output bias
+=============================================
+
+The first replica output of outstage put its cascode on the VCP line of the
+main output with a series switch at its drain. Each CALH edge kicked VCP by
+338 mV and moved the coil current by about 14 uA, because the drain swing
+coupled into the 2 uA VCP node. The replica now has its own cascode line,
+switched at its bias and slewed by a 1.35 pF MIM capacitor over about 1 us.
+
+20. Switching charge on the mean-sink bias
+==========================================
+
+Switching the replica cascode bias still rang the coil by about 3.9 uA,
+because its 2 uA sink went between triode and saturation and dumped channel
+charge onto IUP_OUT, which also biases the mean sink. The sink gate is now fed
+through a long NMOS and a 1 pF MIM capacitor, and the ringing is 0.14 uA
+(outstage bench, typical corner).
+
+21. vgmirror gain 0.4 % low in the chain
+========================================
+
+The vgmirror tail was first sized on its own bench, and in the shaping chain
+the gain came out 0.4 % low, which raised the DC-swept THD from 0.10 % to
+0.17 %. The tail was trimmed in the chain itself (33.12 um), which brought the
+THD back to 0.099 % (shaper bench, typical corner).
+
+22. High comparator toggling during the hold
+============================================
+
+C_T waits exactly at V_H, the threshold of the high comparator, so that
+comparator toggled during the hold and moved V_H, V_L and the bias by 2 mV to
+4 mV, which put 0.15 % on the held midpoint. The comparator output is held
+low while HOLD is asserted.
+
+23. Ramp bowed by comparator gate capacitance
+=============================================
+
+Enlarged comparator input devices on C_T added about 0.3 pF that switched on
+within 0.3 V of V_H, 4 % of C_T, and bowed the ramp by 0.5 % to 0.8 %. C_T,
+V_H and V_L now drive matched followers only, and the comparator pairs sit on
+the follower outputs.
+
+24. Threshold offsets from the follower sinks
+=============================================
+
+The followers' 4 um by 2 um sinks matched to 3.5 % only, which put 3 mV to
+4 mV sigma on each threshold and 0.5 % sigma on the triangle bottom.
+Degenerated 8 um by 8 um sinks with 250 kohm, fed from their own reference,
+brought the bottom to 0.2 % sigma (triangle bench, 10 samples).
+
+25. V-to-I loop phase margin with larger loads
+==============================================
+
+Larger or degenerated converter loads, chosen for offset, took the V-to-I
+loop down to 47 degrees and made it ring by 70 % at the vertices. The
+original loads were kept with a 16 um by 8 um input pair and a 1.3 pF Miller
+capacitor.
+
+26. Low comparator firing late
+==============================
+
+V_L has a 74 kohm source, and comparator kickback sagged it by 4 mV to 5 mV
+near the threshold, so the low comparator fired about 38 ns after the high
+one. Followers on both references removed the difference.
+
+27. Triangle bench stalling at the slow corner
+==============================================
+
+The triangle bench stalled at the slow corner in the squarer's output
+elements ("temperature limiting function received NaN"). The bench returned
+the squarer outputs to 0.75 V, below V_BE at -40 C, which saturated the
+output collectors. A 1.2 V return made every slow run complete, and the
+stability fragments were given the same return.

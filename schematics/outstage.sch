@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {outstage: cascoded hv PMOS diode at ISUM, 36 : 5 cascoded PMOS mirror into IOUT, I_U-derived I_sub source, cascoded hv NMOS mean sink and a switched 1 : 1 replica into IREP} 0 -400 0 0 0.4 0.4 {}
+T {outstage: cascoded hv PMOS diode at ISUM, 36 : 5 cascoded PMOS mirror into IOUT, I_Z-derived I_sub source, cascoded hv NMOS mean sink and a switched 1 : 1 replica into IREP} 0 -400 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -260 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -220 0 0 {name=p3 lab=ENH}
@@ -117,14 +117,14 @@ C {lab_pin.sym} 0 590 0 0 {name=l52 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 320 560 0 0 {name=CW10 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 320 530 0 0 {name=l53 lab=SBP}
 C {lab_pin.sym} 320 590 0 0 {name=l54 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 560 0 0 {name=MS l=2u w=10u ng=1 m=93 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 560 0 0 {name=MS l=2u w=10u ng=1 m=87 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
 C {lab_pin.sym} 660 530 0 1 {name=l55 lab=SN}
 C {lab_pin.sym} 620 560 0 0 {name=l56 lab=IUP_OUT}
 C {lab_pin.sym} 660 590 0 1 {name=l57 lab=VSS}
 C {lab_pin.sym} 660 560 0 1 {name=l58 lab=VSS}
-T {18.6 x I_U = 186 uA, the mean of the mirror output} 680 600 0 0 0.2 0.2 {}
+T {17.4 x I_Z = 166 uA, the mean of the mirror output near mid-scale code} 680 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 560 0 0 {name=MCS l=1u w=10u ng=1 m=47 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}

@@ -26,16 +26,18 @@ The blocks and their topologies are listed below.
 
 | cell | topology |
 |------|----------|
-| tri_osc | current-starved relaxation core on a 10.45 pF MIM C_T with R_z in series, switched cascoded 1 uA charge and discharge sources, C_T held at V_H until ready, Miller OTA and PMOS follower V-to-I converter with a standing current |
-| wincomp | window comparator (two-stage preamplifier and gain stage per threshold) on an rppd threshold ladder fed by I_U, NOR SR latch |
-| squarer | four-element npn13G2 translinear loop with a servo on the I_B element, one output element per user, 8 uA PTAT pedestal at each output |
+| tri_osc | current-starved relaxation core on a 6.32 pF MIM C_T with R_z in series, degenerated charge and discharge sources steered to dump nodes, C_T held at V_H until the release, Miller OTA and PMOS follower V-to-I converter with a standing current, input switched to C_T or to the V_H, V_M and V_L taps |
+| wincomp | window comparator on followers of C_T, V_H and V_L, rppd threshold ladder of 6 + 6 wide units in common centroid with the V_M tap, NOR SR latch |
+| squarer | four-element npn13G2 translinear loop with a servo on the I_B element, loop and both output elements of 16 units, 8 uA PTAT pedestal at each output |
 | expamp | npn13G2 exponential amplifier, reference element at I_E with an NMOS follower driving R_A, cascoded output element |
-| vgmirror | translinear variable-gain mirror (split pair on the I_sq2 node, base offset from two diodes at I_a and I_b) |
-| outstage | cascoded PMOS diode at the summing node, 36 : 5 cascoded PMOS mirror into IOUT, I_sub source and cascoded NMOS mean sink |
-| ptat_bias | Banba-type delta-V_BE core on npn13G2 (4 : 32 units), PTAT and flat long-channel mirrors, start-up, ready timer, power-down switches |
+| vgmirror | translinear variable-gain mirror, gain I_a / I_b, 7-bit PMOS current DAC on I_a steered at its drains |
+| outstage | cascoded PMOS diode at the summing node, 36 : 5 cascoded PMOS mirror into IOUT, I_sub source, cascoded NMOS mean sink, switched 1 : 1 replica output for the detector |
+| shapedet | replica load, bottom-plate sampled MIM capacitors for f(0), f(1) and two for f(0.5), offset-stored preamplifiers, latched comparator |
+| caltimer | MIM capacitor between two rppd thresholds with switched PTAT currents, about 2 MHz, on only during calibration |
+| ptat_bias | delta-V_BE core on equal npn13G2 arrays of 24 units at an 8 : 1 MOS current ratio, flat current from I_U and V_BE / R, start-up, ready timer, power-down switches |
 | lvl_up | cross-coupled hv level shifter, 1.2 V to VDDA |
 | lvl_down | hv input shifter, VDDA to 1.2 V |
-| wake_seq | SystemVerilog sequencer: EN and ready clear it at once, VALID on the third rising comparator edge after ready |
+| wake_seq | SystemVerilog sequencer: EN and ready clear it at once, 7-bit shape calibration by successive approximation, VALID on the comparator edge that ends the first ramp after release |
 
 The top-level ports are listed below.
 
@@ -50,11 +52,26 @@ The top-level ports are listed below.
 
 ## 2. Results
 
+The present revision adds the shape calibration and has not been through a
+whole `signoff run` yet, because one whole-circuit transient with the
+calibration takes about 25 CPU-minutes at the typical corner (see
+signoff/pending, `calibration_cost`). The figures of the present design that
+exist come from single bench runs on the schematic at the typical corner.
+
+| bench | figure | value | run |
+|-------|--------|-------|-----|
+| tran (60 us, calibration) | THD over two periods after VALID | 0.14 % | `ngspice` on the tran deck with tstop 60 us, typical corner |
+| tran (60 us, calibration) | in-phase second harmonic | -0.002 % | same run |
+| tran (60 us, calibration) | code, amplitude, frequency, power | 58, 103.8 uA, 97.6 kHz, 2.18 mW | same run |
+| startup | settling of every bias output to 1 % | 2.4 us after EN | `signoff sim signoff/ducova.toml startup --corner tt` |
+| stab | phase margin, 9 loops | 70.1 deg or more | `signoff sim signoff/ducova.toml stab --corner tt --samples 0` |
+| shaper | E_p and c fitted, coil amplitude | 1.13, 0.373, 98.7 uA | `signoff sim signoff/ducova.toml shaper --corner tt` |
+
 The table below is the specification table (spec/table.md) of `signoff run
-signoff/ducova.toml` on the schematic, with every block as transistors, junction
-areas and estimated wire loads. No block is drawn yet, so no figure comes from
-an extracted layout. Every row that is missed or not measured is listed with
-its reason in signoff/pending.
+signoff/ducova.toml` of the last revision that went through CI (the first cut
+without calibration), on the schematic, with every block as transistors,
+junction areas and estimated wire loads. No block is drawn yet, so no figure
+comes from an extracted layout.
 
 | row | limit | worst | unit | at | range over corners | status |
 |-----|-------|-------|------|----|--------------------|--------|
@@ -76,11 +93,13 @@ its reason in signoff/pending.
 | start-up of the bias | at most 10 | 1.29 | us | fast | 1.03 to 1.29 | met |
 | model agreement, model THD, logic bench, reset test, flow | | | | | | not built yet |
 
-The figures come from the run that `.ci/run` made on a clean clone of this
-revision. One whole-circuit transient (tran bench, 110 us) takes 2 min 34 s at
-the typical corner on one thread, and the whole of CI (build, `signoff run`
-with 30 mismatch samples and the planted fault, pytest) took 1449 s on 8
-cores.
+Those figures come from the run that `.ci/run` made on a clean clone of that
+revision, where one whole-circuit transient (tran bench, 110 us) took 2 min
+34 s at the typical corner on one thread and the whole of CI took 1449 s on 8
+cores. With the calibration, a 60 us whole-circuit transient takes 25 min of
+CPU time at the typical corner on one thread, of which most goes to the 15 us
+of calibration, so the whole of CI does not fit its budget of 180 CPU-minutes
+and 30 minutes on 8 cores at present.
 
 ## 3. Commands
 
