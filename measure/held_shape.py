@@ -4,7 +4,7 @@
 # =============================================================================
 """Usage: held_shape.py FILE [--upto U]
 
-FILE is a record with a header line and two columns: u (0 at the triangle
+FILE is a wrdata record (wr_singlescale, wr_vecnames) of u (0 at the triangle
 bottom, 1 at its peak) and the coil current in A, one row per held level of C_T.
 The law I = A (exp(-E_p u^2) + c u^2) + B is fitted over 0 <= u <= U, E_p by
 golden-section search and A, A c and B by linear least squares at each E_p.
@@ -15,7 +15,7 @@ import sys
 
 import numpy as np
 
-from waveform import MeasureError, fail, report
+from waveform import MeasureError, fail, load, report
 
 GOLDEN = (math.sqrt(5) - 1) / 2
 
@@ -52,14 +52,9 @@ def main(argv):
     parser.add_argument("--upto", type=float, default=0.975)
     args = parser.parse_args(argv)
     try:
-        try:
-            rows = np.loadtxt(args.file, skiprows=1, ndmin=2)
-        except (OSError, ValueError) as error:
-            raise MeasureError(f"cannot read {args.file}: {error}") from None
-        if rows.shape[1] < 2 or not np.all(np.isfinite(rows)):
-            raise MeasureError(f"{args.file} needs two finite columns")
-        inside = rows[:, 0] <= args.upto + 1e-9
-        figures = fit(rows[inside, 0], rows[inside, 1])
+        u, current = load(args.file, 2)
+        inside = u <= args.upto + 1e-9
+        figures = fit(u[inside], current[inside])
     except MeasureError as error:
         fail(str(error))
     report(figures)

@@ -63,7 +63,7 @@ def test_missing_file_fails(tmp_path, capsys):
 
 def test_garbled_file_fails(tmp_path, capsys):
     path = tmp_path / "held.txt"
-    path.write_text("u i\n0 1\n0.1 x\n")
+    path.write_text("u i\n0 1\n0.1 x\n0.2 3\n")
     with pytest.raises(SystemExit):
         held_shape.main([str(path)])
-    assert "cannot read" in capsys.readouterr().err
+    assert "unreadable" in capsys.readouterr().err
