@@ -2,7 +2,7 @@
 * ==============================================================================
 * shapedet.sp : decision error and power-down current of the shape detector
 * ==============================================================================
-.param tc=0.5u tdec={6*tc} tfirst=4u ndec=33 lsb=168n
+.param tc=0.5u tdec={4*tc} tfirst=4u ndec=33 lsb=168n
 .param tstop={tfirst + ndec*tdec + tc} toff={tstop + tc} tend={toff + 8u}
 .csparam vdd_c={vdd}
 .csparam tdec_c={tdec}
@@ -23,7 +23,7 @@ XMPB   pbias   pbias vdda vdda sg13_hv_pmos w=4u l=2u ng=1 m=10 as=1.36p ad=1.36
 XMPO   iup_src pbias_f vdda vdda sg13_hv_pmos w=4u l=2u ng=1 m=10 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * The mirror gate is filtered like a bias line. Without the filter ngspice
 * stops with a timestep too small on the diode node at some compare edges.
-CPBIAS pbias   vdda 1p
+CPBIAS pbias   vdda 10p
 RPBF   pbias   pbias_f 100k
 CPBF   pbias_f vdda 10p
 VIUP   iup_src iup_det 0
@@ -31,21 +31,21 @@ VIUP   iup_src iup_det 0
 * ------------------------------------------------------------------------------
 * Control waveforms, 0 to 1, edges of 20 ns on the clock edges
 * ------------------------------------------------------------------------------
-* A pair of decisions takes 12 clock periods: taps 0, M, 1, then 1, M, 0. Each
-* sample is high in the second period of its tap, and the compare period is
-* the first period of the next decision, which starts on the tap just sampled.
+* A decision takes four timer periods: three tap steps and a compare step,
+* with the taps 0, M, 1, then 1, M, 0. A tap stays selected through the
+* compare step and into the next decision. The detector tracks the selected
+* tap in the low half of the timer period.
 VWCAL  wcal 0  PWL(0 0 2u 0 2.02u 1 {toff} 1 {toff + 20n} 0)
 VWIN   win  0  PWL(0 1 {tstop + 2n} 1 {tstop + 3n} 0)
-VW0A   w0a  0   PULSE(0 1 {tfirst + 1*tc}  20n 20n {tc - 20n} {12*tc})
-VW0B   w0   w0a PULSE(0 1 {tfirst + 11*tc} 20n 20n {tc - 20n} {12*tc})
-VWM    wm   0   PULSE(0 1 {tfirst + 3*tc}  20n 20n {tc - 20n} {6*tc})
-VW1A   w1a  0   PULSE(0 1 {tfirst + 5*tc}  20n 20n {tc - 20n} {12*tc})
-VW1B   w1   w1a PULSE(0 1 {tfirst + 7*tc}  20n 20n {tc - 20n} {12*tc})
-VWC    wc   0   PULSE(0 1 {tfirst + 6*tc}  20n 20n {tc - 20n} {6*tc})
+VWCK   wck  0   PULSE(0 1 {tfirst}          20n 20n {tc/2 - 20n} {tc})
+VW0    w0   0   PULSE(0 1 {tfirst - 2*tc}   20n 20n {3*tc - 20n} {8*tc})
+VWM    wm   0   PULSE(0 1 {tfirst + 1*tc}   20n 20n {tc - 20n}   {4*tc})
+VW1    w1   0   PULSE(0 1 {tfirst + 2*tc}   20n 20n {3*tc - 20n} {8*tc})
+VWC    wc   0   PULSE(0 1 {tfirst + 3*tc}   20n 20n {tc - 20n}   {4*tc})
 
 * held tap of the replica, moving 20 ns after the clock edge
-VTM    tm   0   PULSE(0 1 {tfirst + 2*tc + 20n} 20n 20n {2*tc - 20n} {6*tc})
-VT1    t1   0   PULSE(0 1 {tfirst + 4*tc + 20n} 20n 20n {4*tc - 20n} {12*tc})
+VTM    tm   0   PULSE(0 1 {tfirst + 1*tc + 20n} 20n 20n {tc - 20n}   {4*tc})
+VT1    t1   0   PULSE(0 1 {tfirst + 2*tc + 20n} 20n 20n {3*tc - 20n} {8*tc})
 
 * ------------------------------------------------------------------------------
 * Control pairs at VDDA level, through 1 k
@@ -60,16 +60,18 @@ BS1    s1_s    0 V = v(vdda) * v(w1) * v(win)
 BS1B   s1b_s   0 V = v(vdda) * (1 - v(w1) * v(win))
 BC     c_s     0 V = v(vdda) * v(wc) * v(win)
 BCB    cb_s    0 V = v(vdda) * (1 - v(wc) * v(win))
+BCK    ck_s    0 V = v(vdda) * v(wck) * v(wcal)
 RCAL   cal_s   calh    1k
 RCALB  calb_s  calbh   1k
-RS0    s0_s    smp0h   1k
-RS0B   s0b_s   smp0bh  1k
-RSM    sm_s    smpmh   1k
-RSMB   smb_s   smpmbh  1k
-RS1    s1_s    smp1h   1k
-RS1B   s1b_s   smp1bh  1k
+RS0    s0_s    sel0h   1k
+RS0B   s0b_s   sel0bh  1k
+RSM    sm_s    selmh   1k
+RSMB   smb_s   selmbh  1k
+RS1    s1_s    sel1h   1k
+RS1B   s1b_s   sel1bh  1k
 RC     c_s     cmph    1k
 RCB    cb_s    cmpbh   1k
+RCK    ck_s    calclkh 1k
 
 * ------------------------------------------------------------------------------
 * Replica current: f(0) = 50 uA, f(0.5) = 35 uA, f(1) = 20 uA + e
@@ -83,8 +85,8 @@ RSRC   irep 0 1meg
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
-XDUT   vdda_det 0 calh calbh smp0h smp0bh smpmh smpmbh smp1h smp1bh cmph cmpbh
-+      iup_det irep dech shapedet
+XDUT   vdda_det 0 calh calbh sel0h sel0bh selmh selmbh sel1h sel1bh cmph cmpbh
++      iup_det irep dech calclkh shapedet
 
 * lvl_down input
 CDECH  dech 0 5f
@@ -96,7 +98,7 @@ tran 1n $&tend_c 0 5n
 let q3v = v(xdut.q3p) - v(xdut.q3n)
 
 * ------------------------------------------------------------------------------
-* Decisions, read on the clock edge where CMPH falls
+* Decisions, read just before CMPH falls
 * ------------------------------------------------------------------------------
 let ndec = 33
 let decision = vector(ndec)
@@ -105,7 +107,7 @@ let q3 = vector(ndec)
 let unstable = 0
 let k = 0
 while k < ndec
-  let tread = tfirst_c + (k + 1)*tdec_c + tc_c
+  let tread = tfirst_c + (k + 1)*tdec_c - 10n
   let tearly = tread - 100n
   meas tran vlate find v(dech) at=$&tread
   meas tran vearly find v(dech) at=$&tearly
