@@ -128,6 +128,25 @@ at a corner) or minor.
        so the pedestal term cancels in e. The calibration takes 21 steps of
        two timer periods.
      - tran and wake benches (code printed), ``thd_mismatch``
+   * - R15
+     - 66 dB over 1 kHz to 100 kHz on 0.110 I_E rms allows 1.75e-7 I_E per
+       rtHz at each held point, and the plan gave three sources about that
+       much each, which adds up to about 62 dB.
+     - fatal
+     - The noise is shared at each held point, the exponent path needs I_E
+       of at least 120 uA and an I_sq1 peak of at least 110 uA, and the
+       current table is redone to 620 uA. Not built yet.
+     - ``snr`` row at three points and every corner, ``power`` row
+   * - R16
+     - Bias filters below 1 kHz relax with more than 150 us, so a bias error
+       left when the bypass opens, or a DAC kick on a filtered line, outlasts
+       the wake-up, and the plan took ready at 1.5 us.
+     - serious
+     - The filters stay bypassed until the release of C_T and open with a
+       step of at most 0.1 % of I_E, the DAC units are steered at their
+       drains, and ready is budgeted at 5 us. The drain steering is built,
+       the filters are not.
+     - wake bench rows, vgmirror bench figure of the DAC kick
    * - R17
      - A 4-unit I_sq1 output element sets E_p directly (5 % sigma), and
        ln N of a 4 : 32 core adds 2.6 %, so E_p spreads 7.5 %.
