@@ -251,3 +251,58 @@ elements ("temperature limiting function received NaN"). The bench returned
 the squarer outputs to 0.75 V, below V_BE at -40 C, which saturated the
 output collectors. A 1.2 V return made every slow run complete, and the
 stability fragments were given the same return.
+
+28. Power-down current from the logic supply
+============================================
+
+With the calibration sequencer and its level shifters, the pd bench gave
+731 nA at the fast corner against 200 nA, of which 698 nA came from VDDD
+(present design, schematic). The sequencer grew from 4 to 146 standard cells
+and 17 level shifters were added. The path that carries the current has not
+been found yet, and the row fails on the present design.
+
+29. Unequal tracking loads in the detector
+==========================================
+
+The f(0.5) pair loaded IREP with 2 pF and f(0) and f(1) with 1 pF each, so
+the settling residuals did not cancel in e and the first decision at the
+slow corner was wrong by 7 mV. A 1 pF companion capacitor now tracks with
+f(0) and f(1) and is reset between uses.
+
+30. Held detector plates leaking at 85 C
+========================================
+
+Switch charge pushed the held bottom plates up to 0.14 V below VSS, and an
+n-channel half of the bottom switch leaked into the held plate, so the error
+followed the sample order (0.27 LSB either way at the fast corner).
+Half-size dummies, 96 fF to VSS on each bottom plate and a PMOS-only bottom
+switch removed the dependence.
+
+31. Detector switch ordering
+============================
+
+The ground switch closing before the compare switches opened cost 0.22 LSB
+at the slow corner, and the track switch opening within 0.3 ns of the bottom
+switch let its charge reach the bottom plate (0.15 LSB at the fast corner).
+The bottom switch now waits for the compare signal and the track switch opens
+about 3 ns after it. The 1 um by 1 um bottom-to-preamplifier switches had not
+equalized the plates by the end of the compare period at the slow corner
+and were widened to 2 um by 0.45 um.
+
+32. Timer drawing current while off
+===================================
+
+Parking the timer comparator output high drew 140 uA through its PMOS input
+pair while the timer was off. The output is now released 150 ns after
+enable instead.
+
+33. Detector on the one-period schedule
+=======================================
+
+After the calibration steps were cut to one timer period, the shapedet bench
+gave a decision error of -2 LSB with two flips and 271 uA of supply while on
+(typical corner), against -0.06 LSB on the two-period schedule it was
+designed for. The whole-circuit run at the typical corner on the same gating
+found a code that nulled the in-phase second harmonic, so the bench and the
+detector timing at 0.25 us of tracking must both be examined. It is not
+mended yet.
