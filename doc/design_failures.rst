@@ -257,9 +257,12 @@ stability fragments were given the same return.
 
 With the calibration sequencer and its level shifters, the pd bench gave
 731 nA at the fast corner against 200 nA, of which 698 nA came from VDDD
-(present design, schematic). The sequencer grew from 4 to 146 standard cells
-and 17 level shifters were added. The path that carries the current has not
-been found yet, and the row fails on the present design.
+(present design, schematic). An operating point of the sequencer's gate
+netlist alone at the same corner (ff, 85 C, 1.32 V) draws 698 nA, so the
+current is the leakage of its 146 standard cells, 27 of them flops, against 4
+cells before. The sequencer supply needs a header switch that EN cuts, with
+its outputs clamped low, or far fewer cells. It is not mended yet, and the row
+fails on the present design.
 
 29. Unequal tracking loads in the detector
 ==========================================
