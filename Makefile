@@ -4,7 +4,7 @@
 SHELL     := /bin/bash
 PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS     := tri_osc wincomp squarer expamp vgmirror outstage shapedet caltimer ptat_bias lvl_up lvl_down
+CELLS     := tri_osc wincomp squarer expamp vgmirror outstage shapedet caltimer ptat_bias lvl_up lvl_down seq_header
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
 export PDK_ROOT

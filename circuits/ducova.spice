@@ -44,10 +44,12 @@ xshift_calck VDDD VSS CALCLKH CALCLKL                                    lvl_dow
 xshift_ready VDDD VSS READYH READYL                                      lvl_down
 xshift_dec   VDDD VSS DECH DECL                                          lvl_down
 
-* sequencer
+* sequencer on a supply that EN cuts, because its cells leak several
+* hundred nanoamperes at 85 C
+xhead        VDDD VSS EN VDDS VALID                                      seq_header
 xseq         CLKL CALCLKL EN READYL DECL
 +            VALID C0 C1 C2 C3 C4 C5 C6 SEL0 SELM SEL1 CMP CAL TON RUN
-+            VDDD VSS                                                    wake_seq
++            VDDS VSS                                                    wake_seq
 
 * sequencer outputs into VDDA
 xshift_c0    VDDA VDDD VSS C0   D0H    D0BH                              lvl_up

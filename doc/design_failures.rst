@@ -260,9 +260,10 @@ With the calibration sequencer and its level shifters, the pd bench gave
 (present design, schematic). An operating point of the sequencer's gate
 netlist alone at the same corner (ff, 85 C, 1.32 V) draws 698 nA, so the
 current is the leakage of its 146 standard cells, 27 of them flops, against 4
-cells before. The sequencer supply needs a header switch that EN cuts, with
-its outputs clamped low, or far fewer cells. It is not mended yet, and the row
-fails on the present design.
+cells before. The sequencer now runs on a supply VDDS behind an hv PMOS
+header that EN cuts (seq_header), with VALID clamped low. The gate netlist
+behind the header draws 0.38 nA from VDDD at the same corner (operating
+point of the two cells alone).
 
 29. Unequal tracking loads in the detector
 ==========================================

@@ -27,17 +27,17 @@ C {ipin.sym} -400 420 0 0 {name=p19 lab=VBE_I}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MA l=8u w=8u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=NA}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDA}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=CORE_I}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VDDA}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=NA}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDA}
 T {8 I_Q = 20 uA into Q1, the 8 : 1 ratio} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 0 0 0 {name=MB l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=CORE_O}
+C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=VDDA}
 C {lab_pin.sym} 300 0 0 0 {name=l6 lab=CORE_O}
-C {lab_pin.sym} 340 30 0 1 {name=l7 lab=VDDA}
+C {lab_pin.sym} 340 30 0 1 {name=l7 lab=CORE_O}
 C {lab_pin.sym} 340 0 0 1 {name=l8 lab=VDDA}
 T {core diode, I_Q = 2.5 uA for a fast core, 64 um2 keeps ln N within 0.6 %} 360 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 0 0 0 {name=MCA l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
@@ -374,9 +374,9 @@ C {lab_pin.sym} 960 1990 0 0 {name=l224 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1960 0 0 {name=MU0 l=8u w=8u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {lab_pin.sym} 1300 1930 0 1 {name=l225 lab=NU}
+C {lab_pin.sym} 1300 1930 0 1 {name=l225 lab=VDDA}
 C {lab_pin.sym} 1260 1960 0 0 {name=l226 lab=CORE_O}
-C {lab_pin.sym} 1300 1990 0 1 {name=l227 lab=VDDA}
+C {lab_pin.sym} 1300 1990 0 1 {name=l227 lab=NU}
 C {lab_pin.sym} 1300 1960 0 1 {name=l228 lab=VDDA}
 T {I_U = 4 I_Q, pure PTAT} 1320 2000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1960 0 0 {name=MNU l=12u w=12u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X
@@ -406,49 +406,49 @@ T {feeds the PMOS I_U diode} 2280 2000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2240 0 0 {name=MPU l=8u w=8u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {lab_pin.sym} 20 2210 0 1 {name=l241 lab=PU}
+C {lab_pin.sym} 20 2210 0 1 {name=l241 lab=VDDA}
 C {lab_pin.sym} -20 2240 0 0 {name=l242 lab=PU}
-C {lab_pin.sym} 20 2270 0 1 {name=l243 lab=VDDA}
+C {lab_pin.sym} 20 2270 0 1 {name=l243 lab=PU}
 C {lab_pin.sym} 20 2240 0 1 {name=l244 lab=VDDA}
 T {I_U diode, PMOS side} 40 2280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 2240 0 0 {name=MUP1 l=8u w=8u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {lab_pin.sym} 340 2210 0 1 {name=l245 lab=IUP_TRI}
+C {lab_pin.sym} 340 2210 0 1 {name=l245 lab=VDDA}
 C {lab_pin.sym} 300 2240 0 0 {name=l246 lab=PU}
-C {lab_pin.sym} 340 2270 0 1 {name=l247 lab=VDDA}
+C {lab_pin.sym} 340 2270 0 1 {name=l247 lab=IUP_TRI}
 C {lab_pin.sym} 340 2240 0 1 {name=l248 lab=VDDA}
 T {I_U source for tri_osc} 360 2280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 2240 0 0 {name=MUP2 l=8u w=8u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {lab_pin.sym} 660 2210 0 1 {name=l249 lab=IUP_SQ}
+C {lab_pin.sym} 660 2210 0 1 {name=l249 lab=VDDA}
 C {lab_pin.sym} 620 2240 0 0 {name=l250 lab=PU}
-C {lab_pin.sym} 660 2270 0 1 {name=l251 lab=VDDA}
+C {lab_pin.sym} 660 2270 0 1 {name=l251 lab=IUP_SQ}
 C {lab_pin.sym} 660 2240 0 1 {name=l252 lab=VDDA}
 T {I_U source for the squarer} 680 2280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 2240 0 0 {name=MUP3 l=8u w=8u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {lab_pin.sym} 980 2210 0 1 {name=l253 lab=IUP_VG}
+C {lab_pin.sym} 980 2210 0 1 {name=l253 lab=VDDA}
 C {lab_pin.sym} 940 2240 0 0 {name=l254 lab=PU}
-C {lab_pin.sym} 980 2270 0 1 {name=l255 lab=VDDA}
+C {lab_pin.sym} 980 2270 0 1 {name=l255 lab=IUP_VG}
 C {lab_pin.sym} 980 2240 0 1 {name=l256 lab=VDDA}
 T {I_U source for I_b of vgmirror} 1000 2280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 2240 0 0 {name=MUP4 l=8u w=8u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {lab_pin.sym} 1300 2210 0 1 {name=l257 lab=IUP_DET}
+C {lab_pin.sym} 1300 2210 0 1 {name=l257 lab=VDDA}
 C {lab_pin.sym} 1260 2240 0 0 {name=l258 lab=PU}
-C {lab_pin.sym} 1300 2270 0 1 {name=l259 lab=VDDA}
+C {lab_pin.sym} 1300 2270 0 1 {name=l259 lab=IUP_DET}
 C {lab_pin.sym} 1300 2240 0 1 {name=l260 lab=VDDA}
 T {I_U source for shapedet, cut there when idle} 1320 2280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 2240 0 0 {name=MUP5 l=8u w=8u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {lab_pin.sym} 1620 2210 0 1 {name=l261 lab=IUP_TIM}
+C {lab_pin.sym} 1620 2210 0 1 {name=l261 lab=VDDA}
 C {lab_pin.sym} 1580 2240 0 0 {name=l262 lab=PU}
-C {lab_pin.sym} 1620 2270 0 1 {name=l263 lab=VDDA}
+C {lab_pin.sym} 1620 2270 0 1 {name=l263 lab=IUP_TIM}
 C {lab_pin.sym} 1620 2240 0 1 {name=l264 lab=VDDA}
 T {I_U source for caltimer, cut there when idle} 1640 2280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1920 2240 0 0 {name=CW5 model=cparasitic C=40f spiceprefix=X}
@@ -460,17 +460,17 @@ C {lab_pin.sym} 2240 2270 0 0 {name=l268 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2520 0 0 {name=MZU l=8u w=12.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.25p ad=4.25p ps=25.68u pd=25.68u}
-C {lab_pin.sym} 20 2490 0 1 {name=l269 lab=NZ}
+C {lab_pin.sym} 20 2490 0 1 {name=l269 lab=VDDA}
 C {lab_pin.sym} -20 2520 0 0 {name=l270 lab=CORE_O}
-C {lab_pin.sym} 20 2550 0 1 {name=l271 lab=VDDA}
+C {lab_pin.sym} 20 2550 0 1 {name=l271 lab=NZ}
 C {lab_pin.sym} 20 2520 0 1 {name=l272 lab=VDDA}
 T {PTAT share of I_Z, 1.5 I_Q, balances the V_BE slope} 40 2560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 2520 0 0 {name=MP4 l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {lab_pin.sym} 340 2490 0 1 {name=l273 lab=VBE_O}
+C {lab_pin.sym} 340 2490 0 1 {name=l273 lab=VDDA}
 C {lab_pin.sym} 300 2520 0 0 {name=l274 lab=CORE_O}
-C {lab_pin.sym} 340 2550 0 1 {name=l275 lab=VDDA}
+C {lab_pin.sym} 340 2550 0 1 {name=l275 lab=VBE_O}
 C {lab_pin.sym} 340 2520 0 1 {name=l276 lab=VDDA}
 T {I_Q into the V_BE element} 360 2560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 2520 0 0 {name=MC4 l=2u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
@@ -507,17 +507,17 @@ T {dominant pole of the V_BE loop} 1960 2560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2240 2520 0 0 {name=MPZC l=8u w=8u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {lab_pin.sym} 2260 2490 0 1 {name=l293 lab=ZC}
+C {lab_pin.sym} 2260 2490 0 1 {name=l293 lab=VDDA}
 C {lab_pin.sym} 2220 2520 0 0 {name=l294 lab=ZC}
-C {lab_pin.sym} 2260 2550 0 1 {name=l295 lab=VDDA}
+C {lab_pin.sym} 2260 2550 0 1 {name=l295 lab=ZC}
 C {lab_pin.sym} 2260 2520 0 1 {name=l296 lab=VDDA}
 T {CTAT diode} 2280 2560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2800 0 0 {name=MZC l=8u w=8u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {lab_pin.sym} 20 2770 0 1 {name=l297 lab=NZ}
+C {lab_pin.sym} 20 2770 0 1 {name=l297 lab=VDDA}
 C {lab_pin.sym} -20 2800 0 0 {name=l298 lab=ZC}
-C {lab_pin.sym} 20 2830 0 1 {name=l299 lab=VDDA}
+C {lab_pin.sym} 20 2830 0 1 {name=l299 lab=NZ}
 C {lab_pin.sym} 20 2800 0 1 {name=l300 lab=VDDA}
 T {CTAT half of I_Z} 40 2840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 2800 0 0 {name=MNZ l=12u w=12u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X
@@ -563,17 +563,17 @@ T {feeds the PMOS I_Z diode} 1640 2840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1920 2800 0 0 {name=MPZP l=8u w=8u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {lab_pin.sym} 1940 2770 0 1 {name=l321 lab=ZP}
+C {lab_pin.sym} 1940 2770 0 1 {name=l321 lab=VDDA}
 C {lab_pin.sym} 1900 2800 0 0 {name=l322 lab=ZP}
-C {lab_pin.sym} 1940 2830 0 1 {name=l323 lab=VDDA}
+C {lab_pin.sym} 1940 2830 0 1 {name=l323 lab=ZP}
 C {lab_pin.sym} 1940 2800 0 1 {name=l324 lab=VDDA}
 T {I_Z diode, PMOS side} 1960 2840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2240 2800 0 0 {name=MZP2 l=8u w=8u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {lab_pin.sym} 2260 2770 0 1 {name=l325 lab=IZP_OUT}
+C {lab_pin.sym} 2260 2770 0 1 {name=l325 lab=VDDA}
 C {lab_pin.sym} 2220 2800 0 0 {name=l326 lab=ZP}
-C {lab_pin.sym} 2260 2830 0 1 {name=l327 lab=VDDA}
+C {lab_pin.sym} 2260 2830 0 1 {name=l327 lab=IZP_OUT}
 C {lab_pin.sym} 2260 2800 0 1 {name=l328 lab=VDDA}
 T {I_Z source for the outstage mean sink} 2280 2840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 3080 0 0 {name=CW7 model=cparasitic C=30f spiceprefix=X}
@@ -591,9 +591,9 @@ C {lab_pin.sym} 960 3110 0 0 {name=l336 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 3080 0 0 {name=MSP l=60u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1300 3050 0 1 {name=l337 lab=SU}
+C {lab_pin.sym} 1300 3050 0 1 {name=l337 lab=VDDA}
 C {lab_pin.sym} 1260 3080 0 0 {name=l338 lab=ENBH}
-C {lab_pin.sym} 1300 3110 0 1 {name=l339 lab=VDDA}
+C {lab_pin.sym} 1300 3110 0 1 {name=l339 lab=SU}
 C {lab_pin.sym} 1300 3080 0 1 {name=l340 lab=VDDA}
 T {weak pull-up, about 0.3 uA} 1320 3120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 3080 0 0 {name=MSN l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
@@ -626,9 +626,9 @@ C {lab_pin.sym} 0 3390 0 0 {name=l354 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 3360 0 0 {name=MRC l=8u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.51p ad=0.51p ps=3.68u pd=3.68u}
-C {lab_pin.sym} 340 3330 0 1 {name=l355 lab=RC}
+C {lab_pin.sym} 340 3330 0 1 {name=l355 lab=VDDA}
 C {lab_pin.sym} 300 3360 0 0 {name=l356 lab=CORE_O}
-C {lab_pin.sym} 340 3390 0 1 {name=l357 lab=VDDA}
+C {lab_pin.sym} 340 3390 0 1 {name=l357 lab=RC}
 C {lab_pin.sym} 340 3360 0 1 {name=l358 lab=VDDA}
 T {about 0.45 uA charges CRD} 360 3400 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 640 3360 0 0 {name=CRD model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
@@ -638,9 +638,9 @@ T {3 pF ready delay} 680 3400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 3360 0 0 {name=MRL l=8u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
-C {lab_pin.sym} 980 3330 0 1 {name=l361 lab=DET}
+C {lab_pin.sym} 980 3330 0 1 {name=l361 lab=VDDA}
 C {lab_pin.sym} 940 3360 0 0 {name=l362 lab=CORE_O}
-C {lab_pin.sym} 980 3390 0 1 {name=l363 lab=VDDA}
+C {lab_pin.sym} 980 3390 0 1 {name=l363 lab=DET}
 C {lab_pin.sym} 980 3360 0 1 {name=l364 lab=VDDA}
 T {about 0.9 uA load of the detector} 1000 3400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 3360 0 0 {name=MRD l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
@@ -662,9 +662,9 @@ T {long, slow DET edge draws little} 1640 3400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1920 3360 0 0 {name=MRI2 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1940 3330 0 1 {name=l373 lab=RB1}
+C {lab_pin.sym} 1940 3330 0 1 {name=l373 lab=VDDA}
 C {lab_pin.sym} 1900 3360 0 0 {name=l374 lab=DET}
-C {lab_pin.sym} 1940 3390 0 1 {name=l375 lab=VDDA}
+C {lab_pin.sym} 1940 3390 0 1 {name=l375 lab=RB1}
 C {lab_pin.sym} 1940 3360 0 1 {name=l376 lab=VDDA}
 T {long, as MRI1} 1960 3400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2240 3360 0 0 {name=MRI3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
@@ -678,9 +678,9 @@ T {buffer} 2280 3400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 3640 0 0 {name=MRI4 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 20 3610 0 1 {name=l381 lab=RB2}
+C {lab_pin.sym} 20 3610 0 1 {name=l381 lab=VDDA}
 C {lab_pin.sym} -20 3640 0 0 {name=l382 lab=RB1}
-C {lab_pin.sym} 20 3670 0 1 {name=l383 lab=VDDA}
+C {lab_pin.sym} 20 3670 0 1 {name=l383 lab=RB2}
 C {lab_pin.sym} 20 3640 0 1 {name=l384 lab=VDDA}
 T {buffer} 40 3680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 3640 0 0 {name=MRI5 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
@@ -694,9 +694,9 @@ T {drives the routed READYH} 360 3680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 3640 0 0 {name=MRI6 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {lab_pin.sym} 660 3610 0 1 {name=l389 lab=READYH}
+C {lab_pin.sym} 660 3610 0 1 {name=l389 lab=VDDA}
 C {lab_pin.sym} 620 3640 0 0 {name=l390 lab=RB2}
-C {lab_pin.sym} 660 3670 0 1 {name=l391 lab=VDDA}
+C {lab_pin.sym} 660 3670 0 1 {name=l391 lab=READYH}
 C {lab_pin.sym} 660 3640 0 1 {name=l392 lab=VDDA}
 C {sg13g2_pr/cap_cpara.sym} 960 3640 0 0 {name=CW12 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 960 3610 0 0 {name=l393 lab=DET}
@@ -707,45 +707,45 @@ C {lab_pin.sym} 1280 3670 0 0 {name=l396 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 3640 0 0 {name=MD1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1620 3610 0 1 {name=l397 lab=CORE_O}
+C {lab_pin.sym} 1620 3610 0 1 {name=l397 lab=VDDA}
 C {lab_pin.sym} 1580 3640 0 0 {name=l398 lab=ENH}
-C {lab_pin.sym} 1620 3670 0 1 {name=l399 lab=VDDA}
+C {lab_pin.sym} 1620 3670 0 1 {name=l399 lab=CORE_O}
 C {lab_pin.sym} 1620 3640 0 1 {name=l400 lab=VDDA}
 T {small switches, off while running} 1640 3680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1920 3640 0 0 {name=MD2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1940 3610 0 1 {name=l401 lab=CORE_I}
+C {lab_pin.sym} 1940 3610 0 1 {name=l401 lab=VDDA}
 C {lab_pin.sym} 1900 3640 0 0 {name=l402 lab=ENH}
-C {lab_pin.sym} 1940 3670 0 1 {name=l403 lab=VDDA}
+C {lab_pin.sym} 1940 3670 0 1 {name=l403 lab=CORE_I}
 C {lab_pin.sym} 1940 3640 0 1 {name=l404 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2240 3640 0 0 {name=MD3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 2260 3610 0 1 {name=l405 lab=PU}
+C {lab_pin.sym} 2260 3610 0 1 {name=l405 lab=VDDA}
 C {lab_pin.sym} 2220 3640 0 0 {name=l406 lab=ENH}
-C {lab_pin.sym} 2260 3670 0 1 {name=l407 lab=VDDA}
+C {lab_pin.sym} 2260 3670 0 1 {name=l407 lab=PU}
 C {lab_pin.sym} 2260 3640 0 1 {name=l408 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 3920 0 0 {name=MD4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 20 3890 0 1 {name=l409 lab=DET}
+C {lab_pin.sym} 20 3890 0 1 {name=l409 lab=VDDA}
 C {lab_pin.sym} -20 3920 0 0 {name=l410 lab=ENH}
-C {lab_pin.sym} 20 3950 0 1 {name=l411 lab=VDDA}
+C {lab_pin.sym} 20 3950 0 1 {name=l411 lab=DET}
 C {lab_pin.sym} 20 3920 0 1 {name=l412 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 3920 0 0 {name=MD10 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 340 3890 0 1 {name=l413 lab=ZC}
+C {lab_pin.sym} 340 3890 0 1 {name=l413 lab=VDDA}
 C {lab_pin.sym} 300 3920 0 0 {name=l414 lab=ENH}
-C {lab_pin.sym} 340 3950 0 1 {name=l415 lab=VDDA}
+C {lab_pin.sym} 340 3950 0 1 {name=l415 lab=ZC}
 C {lab_pin.sym} 340 3920 0 1 {name=l416 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 3920 0 0 {name=MD11 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 660 3890 0 1 {name=l417 lab=ZP}
+C {lab_pin.sym} 660 3890 0 1 {name=l417 lab=VDDA}
 C {lab_pin.sym} 620 3920 0 0 {name=l418 lab=ENH}
-C {lab_pin.sym} 660 3950 0 1 {name=l419 lab=VDDA}
+C {lab_pin.sym} 660 3950 0 1 {name=l419 lab=ZP}
 C {lab_pin.sym} 660 3920 0 1 {name=l420 lab=VDDA}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 3920 0 0 {name=MD5 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

@@ -37,6 +37,7 @@ The blocks and their topologies are listed below.
 | ptat_bias | delta-V_BE core on equal npn13G2 arrays of 24 units at an 8 : 1 MOS current ratio, flat current from I_U and V_BE / R, start-up, ready timer, power-down switches |
 | lvl_up | cross-coupled hv level shifter, 1.2 V to VDDA |
 | lvl_down | hv input shifter, VDDA to 1.2 V |
+| seq_header | hv PMOS header on the sequencer supply, cut while EN is low, VALID clamp |
 | wake_seq | SystemVerilog sequencer: EN and ready clear it at once, 7-bit shape calibration by successive approximation, VALID on the comparator edge that ends the first ramp after release |
 
 The top-level ports are listed below.
