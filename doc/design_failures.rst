@@ -263,7 +263,8 @@ current is the leakage of its 146 standard cells, 27 of them flops, against 4
 cells before. The sequencer now runs on a supply VDDS behind an hv PMOS
 header that EN cuts (seq_header), with VALID clamped low. The gate netlist
 behind the header draws 0.38 nA from VDDD at the same corner (operating
-point of the two cells alone).
+point of the two cells alone), and the pd bench gives 34.9 nA at the fast
+corner (1.1 nA from VDDD).
 
 29. Unequal tracking loads in the detector
 ==========================================

@@ -67,6 +67,7 @@ exist come from single bench runs on the schematic at the typical corner.
 | startup | settling of every bias output to 1 % | 2.4 us after EN | `signoff sim signoff/ducova.toml startup --corner tt` |
 | stab | phase margin, 9 loops | 70.1 deg or more | `signoff sim signoff/ducova.toml stab --corner tt --samples 0` |
 | shaper | E_p and c fitted, coil amplitude | 1.13, 0.373, 98.7 uA | `signoff sim signoff/ducova.toml shaper --corner tt` |
+| pd | power-down current, both supplies | 34.9 nA at fast | `signoff sim signoff/ducova.toml pd --corner fast --samples 0` |
 
 The table below is the specification table (spec/table.md) of `signoff run
 signoff/ducova.toml` of the last revision that went through CI (the first cut
