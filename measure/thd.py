@@ -16,8 +16,8 @@ import sys
 
 import numpy as np
 
-from waveform import (MeasureError, fail, half_swing, harmonic_distortion, harmonic_phasors, load, report,
-                      resample, rising)
+from waveform import (MeasureError, fail, half_swing, harmonic_distortion, load, report,
+                      resample, rising, second_harmonic)
 
 POINTS_PER_PERIOD = 512
 
@@ -37,7 +37,7 @@ def measure(time, current, power, start, periods):
     energy = np.trapezoid(power[window], time[window])
     if energy <= 0:
         raise MeasureError("the supply power is not positive; check the sign of the supply currents")
-    fundamental, second = harmonic_phasors(samples, periods)
+    second = second_harmonic(samples, periods)
     amplitude = half_swing(time, current, first, last)
     return {
         "thd_pct": harmonic_distortion(samples, periods),

@@ -8,8 +8,8 @@ FILE is a wrdata record (wr_singlescale, wr_vecnames) of time, coil current in A
 VALID in V and EN in V. A whole period runs from any crossing of the midpoint to
 the next crossing in the same direction, so periods start at rising and at
 falling crossings, and its amplitude is (max - min) / 2; a held level has no
-crossings, so it never counts as settled. The final amplitude is the mean of the last two whole periods before
-EN falls again. The crossing level is the midpoint of the last quarter of the
+crossings, so it never counts as settled. The final amplitude is the mean of
+the last two whole periods before EN falls again. The crossing level is the midpoint of the last quarter of the
 time EN is high.
 """
 import argparse

@@ -73,9 +73,9 @@ def resample(time, signal, start, stop, count):
     return np.interp(grid, time, signal)
 
 
-def harmonic_phasors(samples, periods):
-    """Fundamental and second harmonic, the second over the fundamental's magnitude
-    and turned to the fundamental's phase: real part in phase, imaginary in quadrature."""
+def second_harmonic(samples, periods):
+    """Second harmonic over the fundamental's magnitude, turned to the fundamental's
+    phase: real part in phase, imaginary in quadrature."""
     spectrum = np.fft.rfft(samples)
     if len(spectrum) <= 2 * periods:
         raise MeasureError("too few samples for the second harmonic")
@@ -83,7 +83,7 @@ def harmonic_phasors(samples, periods):
     if abs(fundamental) <= 0:
         raise MeasureError("no fundamental")
     turn = np.exp(-2j * np.angle(fundamental))
-    return fundamental, spectrum[2 * periods] * turn / abs(fundamental)
+    return spectrum[2 * periods] * turn / abs(fundamental)
 
 
 def harmonic_distortion(samples, periods, highest=20):
