@@ -15,7 +15,7 @@ Vddd     vddd 0 PWL(0 0 1u {vddd})
 Vss      vss  0 0
 
 * 10 us down, 100 us up, down again
-Ven      en_drive 0 PWL(0 0 10u 0 10.02u {vddd} 110u {vddd} 110.02u 0)
+Ven      en_drive 0 PWL(0 0 4u 0 4.02u {vddd} 66u {vddd} 66.02u 0)
 Ren      en_drive en 1k
 
 xdut     vdda vddd vss en valid iout ducova
@@ -29,19 +29,26 @@ Lcoil    iout coil_mid 20u
 Rcoil    coil_mid coil_ret 1.257
 Vcoil    coil_ret 0 PWL(0 0 1u 1.65)
 
-.meas tran vce_max_v max v(vce_max) from=0 to=125u
+.meas tran vce_max_v max v(vce_max) from=0 to=74u
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 125u 0 20n
+set num_threads=1
+
+* The sequencer's bridges make ngspice cut trtol to 1 for the whole circuit,
+* which doubles the time points of the calibration. trtol is put back to its
+* default, with a 5 ns step limit so that no step lands across a timer edge.
+set xtrtol=7
+option klu
+tran 1n 74u 0 5n
 wrdata wake.txt i(vcoil) v(valid) v(en)
 
 * code left by the calibration, read just before EN falls
 let cal_code = 0
 let weight = 1
 foreach bit c0 c1 c2 c3 c4 c5 c6
-  meas tran bit_level find v(xdut.xcore.$bit) at=109u
+  meas tran bit_level find v(xdut.xcore.$bit) at=65u
   if bit_level > 0.6
     let cal_code = cal_code + weight
   end

@@ -311,3 +311,34 @@ designed for. The whole-circuit run at the typical corner on the same gating
 found a code that nulled the in-phase second harmonic, so the bench and the
 detector timing at 0.25 us of tracking must both be examined. It is not
 mended yet.
+
+34. Cost of the calibration in a whole-circuit transient
+========================================================
+
+With the calibration in the wake-up, a 20 us run of the tran deck took 16.5
+CPU-minutes at the typical corner (37 000 time points, schematic). The
+sequencer's XSPICE bridges make ngspice cut trtol from 7 to 1 for the whole
+circuit, and every timer edge then costs about 500 time points through the
+timer, the level shifters, the detector switches and the tap switches. With
+trtol 7 (set xtrtol=7) the run stopped with a time step too small in an HBT of
+the squarer or of vgmirror about 7 us in, at the first tap switching, and so
+did trtol 3 and reltol 1e-3. trtol 7 with a 5 ns step limit ran through the
+calibration with 21 000 points in 22 us, and KLU saves about 20 % per point.
+The wake bench now runs with these settings and takes about 15 CPU-minutes at
+each corner. The tran bench, which runs 33 times in CI, could not carry the
+calibration in time, so it finds the held-shape null on operating points
+(note 35) and runs the circuit at that code.
+
+35. Operating point of the whole circuit
+========================================
+
+No operating point of the whole circuit was found with HBT self-heating on:
+gmin and source stepping fail and the transient operating point stops in the
+PTAT core's Q1 array, whose temperature limiting function receives NaN. With
+self-heating off the operating point is found in about 10 s, except with the
+replica output switched in (CAL high), where it again fails. The tran bench
+therefore reads e on the held coil current with CAL low, over a DC sweep in
+which each point starts from the last, and takes the transient with
+self-heating on. The noise bench, with the gate netlist of the sequencer,
+still finds no operating point, with self-heating on or off, and neither does
+it with the sequencer stand-in of the tran bench; it is not mended.

@@ -54,20 +54,35 @@ The top-level ports are listed below.
 ## 2. Results
 
 The present revision adds the shape calibration and has not been through a
-whole `signoff run` yet, because one whole-circuit transient with the
-calibration takes about 25 CPU-minutes at the typical corner (see
-signoff/pending, `calibration_cost`). The figures of the present design that
-exist come from single bench runs on the schematic at the typical corner.
+whole `signoff run` yet. The figures of the present design come from single
+bench runs of `signoff sim` on the schematic, listed below. The wake bench
+runs the calibration in the circuit (detector, timer, sequencer through
+d_cosim). The tran bench runs 33 times in CI, which the in-circuit calibration
+does not fit, so it reads the held-shape null of e on operating points and
+runs the circuit at that code (doc/design_failures.rst, notes 34 and 35).
 
-| bench | figure | value | run |
-|-------|--------|-------|-----|
-| tran (60 us, calibration) | THD over two periods after VALID | 0.14 % | `ngspice` on the tran deck with tstop 60 us, typical corner |
-| tran (60 us, calibration) | in-phase second harmonic | -0.002 % | same run |
-| tran (60 us, calibration) | code, amplitude, frequency, power | 58, 103.8 uA, 97.6 kHz, 2.18 mW | same run |
-| startup | settling of every bias output to 1 % | 2.4 us after EN | `signoff sim signoff/ducova.toml startup --corner tt` |
-| stab | phase margin, 9 loops | 70.1 deg or more | `signoff sim signoff/ducova.toml stab --corner tt --samples 0` |
-| shaper | E_p and c fitted, coil amplitude | 1.13, 0.373, 98.7 uA | `signoff sim signoff/ducova.toml shaper --corner tt` |
-| pd | power-down current, both supplies | 34.9 nA at fast | `signoff sim signoff/ducova.toml pd --corner fast --samples 0` |
+| bench | figure | tt | slow | fast |
+|-------|--------|----|------|------|
+| tran | THD over two whole periods | 0.141 % | 0.365 % | 0.253 % |
+| tran | held-shape null code | 58 | 66 | 52 |
+| tran | in-phase second harmonic | -0.002 % | -0.166 % | +0.170 % |
+| tran | amplitude | 103.8 uA | 83.4 uA | 125.0 uA |
+| tran | frequency | 97.6 kHz | 84.3 kHz | 115.0 kHz |
+| tran | power | 2.18 mW | | |
+| tran | coil DC in percent of the amplitude | -1.0 % | +15.7 % | -10.6 % |
+| wake (86 us window) | code left by the calibration | 56 | 62 | 53 |
+| wake (86 us window) | wake-up to 1 %, enable to VALID | 21.2 us, 23.7 us | 27.9 us, 30.7 us | 16.5 us, 18.6 us |
+| wake (86 us window) | npn13G2 V_CE through the transitions | 1.13 V | 1.22 V | 1.14 V |
+| pd | power-down current, both supplies | | | 34.9 nA |
+| stab | phase margin, 9 loops | 70.1 deg or more | | |
+| startup | settling of every bias output to 1 % | 3.2 us | | |
+
+Each command was `signoff sim signoff/ducova.toml BENCH --corner C --samples
+0`. A tran run took about 3.5 CPU-minutes and a wake run about 15
+CPU-minutes on one thread. The wake deck has since been cut to a 74 us
+window and has not been rerun. The noise bench finds no operating point and
+the shapedet bench stops with a time step too small, so SNR, the held-shape
+E_p and the detector error have no figure on this revision.
 
 The table below is the specification table (spec/table.md) of `signoff run
 signoff/ducova.toml` of the last revision that went through CI (the first cut
@@ -98,10 +113,8 @@ comes from an extracted layout.
 Those figures come from the run that `.ci/run` made on a clean clone of that
 revision, where one whole-circuit transient (tran bench, 110 us) took 2 min
 34 s at the typical corner on one thread and the whole of CI took 1449 s on 8
-cores. With the calibration, a 60 us whole-circuit transient takes 25 min of
-CPU time at the typical corner on one thread, of which most goes to the 15 us
-of calibration, so the whole of CI does not fit its budget of 180 CPU-minutes
-and 30 minutes on 8 cores at present.
+cores. The whole of CI has not been run on the present revision, so its CPU
+and wall time are not recorded.
 
 ## 3. Commands
 
