@@ -36,7 +36,6 @@ Vcoil    coil_ret 0 1.65
 Hsense   sense 0 Vcoil 1
 
 .control
-set num_threads=1
 * thresholds of this corner from a first operating point
 op
 let tmp = v(xdut.vh)

@@ -31,7 +31,6 @@ Vcoil    coil_ret 0 PWL(0 0 1u 1.65)
 * The operating point of a parked latch may be metastable, so the current is
 * averaged late in a transient.
 .control
-set num_threads=1
 tran 10n 20u
 meas tran idda avg i(vdda) from=15u to=20u
 meas tran iddd avg i(vddd) from=15u to=20u

@@ -31,7 +31,6 @@ Vcoil    coil_ret 0 DC 1.65 PWL(0 0 1u 1.65)
 .meas tran vce_max_v max v(vce_max) from=8u to=56u
 
 .control
-set num_threads=1
 
 * ------------------------------------------------------------------------------
 * Held-shape null

@@ -14,7 +14,7 @@ Vdda     vdda 0 PWL(0 0 1u {vdd})
 Vddd     vddd 0 PWL(0 0 1u {vddd})
 Vss      vss  0 0
 
-* 10 us down, 100 us up, down again
+* 4 us down, 62 us up, down again
 Ven      en_drive 0 PWL(0 0 4u 0 4.02u {vddd} 66u {vddd} 66.02u 0)
 Ren      en_drive en 1k
 
@@ -34,7 +34,6 @@ Vcoil    coil_ret 0 PWL(0 0 1u 1.65)
 .control
 set wr_singlescale
 set wr_vecnames
-set num_threads=1
 
 * The sequencer's bridges make ngspice cut trtol to 1 for the whole circuit,
 * which doubles the time points of the calibration. trtol is put back to its
