@@ -1,15 +1,19 @@
-* Ducova whole circuit: coil current noise with C_T held (.noise estimate)
+* Ducova whole circuit: held shape and coil current noise at the held-shape null
 * =============================================================================
-* noise.sp : SNR in 1 kHz to 100 kHz at the triangle bottom, midpoint and peak
+* noise.sp : E_p of the held shape and SNR in 1 kHz to 100 kHz (.noise estimate)
 * =============================================================================
 * ngspice has no periodic noise analysis, so the SNR is an estimate from
 * .noise at three held points of the triangle. The bottom and the peak are
 * taken at u = 0.01 and 0.99, since at u = 0 the squarer input carries no
 * current and at u = 1 the window comparator sits on its threshold.
+* The code is the held-shape null, found as in the tran bench through the
+* sequencer stand-in. Every operating point here has the HBTs without
+* self-heating, since the whole circuit finds none with it (design failure 35).
 .include ../circuits/ducova.spice
-.include ../build/gates/wake_seq.spice
-.include ../build/gates/wake_seq_nodeset.spice
-.param hbt_selft=1
+.include trim/wake_seq_held.inc
+.csparam scan_c={trim_scan}
+.csparam span_c={trim_span}
+.param hbt_selft=0
 .param vddd=1.2
 
 * supplies
@@ -36,6 +40,24 @@ Vcoil    coil_ret 0 1.65
 Hsense   sense 0 Vcoil 1
 
 .control
+* held-shape null, read as in the tran bench
+dc vtrim_step 0 5 1
+let held = i(vcoil)
+let e_low = held[0] + held[2] - 2 * held[1]
+let e_high = held[5] + held[3] - 2 * held[4]
+let null = scan_c + span_c * e_low / (e_low - e_high)
+let code = floor(null)
+if code < 0
+  let code = 0
+end
+if code > 127
+  let code = 127
+end
+echo "noise_code = $&code"
+alterparam trim_code = $&code
+alterparam trim_search = 0
+reset
+
 * thresholds of this corner from a first operating point
 op
 let tmp = v(xdut.vh)
@@ -43,10 +65,12 @@ set vh = $&tmp
 let tmp = v(xdut.vl)
 set vl = $&tmp
 
-* held shape over the whole window, u = 0 to 1 in 40 steps
+* held shape over u = 0 to 0.975 in steps of 1/40, the span of the fit; at
+* u = 1 the window comparator sits on its threshold and no point is found
 let step = ($vl - $vh) / 40
-dc vhold $vh $vl $&step
-let u = ($vh - v-sweep) / ($vh - $vl)
+let last = $vh + 39 * step
+dc vhold $vh $&last $&step
+let u = ($vh - "v-sweep") / ($vh - $vl)
 let icoil = i(vcoil)
 setscale u
 set wr_singlescale

@@ -27,6 +27,9 @@ CPBIAS pbias   vdda 10p
 RPBF   pbias   pbias_f 100k
 CPBF   pbias_f vdda 10p
 VIUP   iup_src iup_det 0
+* wiring of the bias line to the detector; without it ngspice stops with a
+* timestep too small on this node at a compare edge (16 us at tt)
+CIUP   iup_src 0 200f
 
 * ------------------------------------------------------------------------------
 * Control waveforms, 0 to 1, edges of 20 ns on the clock edges
@@ -92,7 +95,6 @@ XDUT   vdda_det 0 calh calbh sel0h sel0bh selmh selmbh sel1h sel1bh cmph cmpbh
 CDECH  dech 0 5f
 
 .control
-set num_threads=1
 save v(dech) v(irep) v(e) i(vsup) i(viup) v(cmph) v(xdut.q3p) v(xdut.q3n)
 tran 1n $&tend_c 0 5n
 let q3v = v(xdut.q3p) - v(xdut.q3n)
