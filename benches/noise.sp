@@ -4,8 +4,9 @@
 * =============================================================================
 * ngspice has no periodic noise analysis, so the SNR is an estimate from
 * .noise at three held points of the triangle. The bottom and the peak are
-* taken at u = 0.01 and 0.99, since at u = 0 the squarer input carries no
-* current and at u = 1 the window comparator sits on its threshold.
+* taken at u = 0.01 and 0.975, since at u = 0 the squarer input carries no
+* current and near u = 1 the window comparator sits on its threshold (at the
+* slow corner no operating point is found at u = 0.99).
 * The code is the held-shape null, found as in the tran bench through the
 * sequencer stand-in. Every operating point here has the HBTs without
 * self-heating, since the whole circuit finds none with it (design failure 35).
@@ -95,8 +96,8 @@ noise v(sense) vhold dec 20 1k 100k 0
 let tmp = onoise_total
 set noise_middle = $&tmp
 
-* triangle peak (u = 0.99)
-let level = $vh - 0.99 * ($vh - $vl)
+* triangle peak (u = 0.975)
+let level = $vh - 0.975 * ($vh - $vl)
 alter vhold dc = level
 op
 let tmp = i(vcoil)

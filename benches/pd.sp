@@ -8,9 +8,9 @@
 .param hbt_selft=0
 .param vddd=1.2
 
-* supplies ramped from zero, so the first operating point is the trivial one
-Vdda     vdda 0 PWL(0 0 1u {vdd})
-Vddd     vddd 0 PWL(0 0 1u {vddd})
+* supplies
+Vdda     vdda 0 {vdd}
+Vddd     vddd 0 {vddd}
 Vss      vss  0 0
 
 * EN held low by its driver
@@ -26,14 +26,14 @@ Cvalid   valid 0 20f
 Ccoil    iout 0 10p
 Lcoil    iout coil_mid 20u
 Rcoil    coil_mid coil_ret 1.257
-Vcoil    coil_ret 0 PWL(0 0 1u 1.65)
+Vcoil    coil_ret 0 1.65
 
 * The operating point of a parked latch may be metastable, so the current is
 * averaged late in a transient.
 .control
-tran 10n 20u
-meas tran idda avg i(vdda) from=15u to=20u
-meas tran iddd avg i(vddd) from=15u to=20u
+tran 10n 10u
+meas tran idda avg i(vdda) from=5u to=10u
+meas tran iddd avg i(vddd) from=5u to=10u
 let idd_na = -(idda + iddd) * 1e9
 echo "idd_na = $&idd_na"
 .endc

@@ -10,12 +10,12 @@
 .param hbt_selft=0
 .param vddd=1.2
 
-* DC levels for the operating points, ramps from zero for the transient
-Vdda     vdda 0 DC {vdd}  PWL(0 0 1u {vdd})
-Vddd     vddd 0 DC {vddd} PWL(0 0 1u {vddd})
+* supplies
+Vdda     vdda 0 DC {vdd}
+Vddd     vddd 0 DC {vddd}
 Vss      vss  0 0
 
-Ven      en_drive 0 DC {vddd} PWL(0 0 2u 0 2.02u {vddd})
+Ven      en_drive 0 DC {vddd}
 Ren      en_drive en 1k
 
 xdut     vdda vddd vss en valid iout ducova
@@ -26,9 +26,9 @@ Cvalid   valid 0 20f
 Ccoil    iout 0 10p
 Lcoil    iout coil_mid 20u
 Rcoil    coil_mid coil_ret 1.257
-Vcoil    coil_ret 0 DC 1.65 PWL(0 0 1u 1.65)
+Vcoil    coil_ret 0 DC 1.65
 
-.meas tran vce_max_v max v(vce_max) from=8u to=56u
+.meas tran vce_max_v max v(vce_max) from=1u to=25u
 
 .control
 
@@ -39,8 +39,10 @@ Vcoil    coil_ret 0 DC 1.65 PWL(0 0 1u 1.65)
 * sign change. e is linear in the code, as the DAC is, so it is read on the
 * held coil current at two codes and the null is interpolated. The SAR keeps
 * a bit while e < 0, so its result is the last code below the null. The
-* operating points need the HBTs without self-heating, since the whole
-* circuit finds none with it.
+* codes are 64 and 127, since under mismatch the output diode can run out of
+* current at the held trough at low codes, which bends e. The operating
+* points need the HBTs without self-heating, since the whole circuit finds
+* none with it.
 dc vtrim_step 0 5 1
 let held = i(vcoil)
 let e_low = held[0] + held[2] - 2 * held[1]
@@ -58,14 +60,25 @@ echo "trim_code = $&code"
 * ------------------------------------------------------------------------------
 * Running circuit at that code
 * ------------------------------------------------------------------------------
+* The transient starts from the operating point with C_T held at V_H and
+* releases it at 1 us. Starting from the held state excites no ringing of the
+* coil tank (11 MHz, Q of about 1100), so the first period after release is
+* already settled, and KLU cuts the cost of each time point by about a fifth.
+* With a 20 ns step limit the run stops with a time step too small in the
+* squarer's Q1a near the triangle bottom at the fast corner.
+* The first rising crossing of the coil current comes 3/4 period after the
+* release, and one whole period follows, so 25 us covers 75 kHz.
 alterparam trim_code = $&code
 alterparam trim_search = 0
+alterparam trim_release = 1u
 alterparam hbt_selft = 1
 reset
+alter vtrim_run dc = 0
+option klu
 
 set wr_singlescale
 set wr_vecnames
-tran 5n 56u 0 20n
+tran 5n 25u 0 10n
 let pwr = v(vdda) * (-i(vdda)) + v(vddd) * (-i(vddd))
 wrdata tran.txt i(vcoil) pwr
 .endc

@@ -340,5 +340,62 @@ replica output switched in (CAL high), where it again fails. The tran bench
 therefore reads e on the held coil current with CAL low, over a DC sweep in
 which each point starts from the last, and takes the transient with
 self-heating on. The noise bench, with the gate netlist of the sequencer,
-still finds no operating point, with self-heating on or off, and neither does
-it with the sequencer stand-in of the tran bench; it is not mended.
+found no operating point with self-heating on or off. It now uses the
+sequencer stand-in of the tran bench with self-heating off, and is mended as
+note 36 says.
+
+36. Held sweep of the noise bench
+=================================
+
+With the stand-in and self-heating off, the operating points of the noise
+bench were found, but its DC sweep of the held C_T level stopped at its last
+point, u = 1, where the window comparator sits on its threshold: gmin and
+source stepping failed and the transient operating point stopped in the PTAT
+core (signoff sim, noise, tt, 535 s with the failed point). The held record
+was then lost, and the fit could not run. A second fault in the deck read the
+sweep's scale, whose name is v-sweep, as v minus sweep, so u was never formed.
+The sweep now ends at u = 0.975, the end of the span that held_shape.py fits,
+and the scale is quoted. The bench then ran through at tt in 191 s (E_p held
+1.195, SNR 58.9 dB at the triangle midpoint).
+
+37. Detector bench stopping at a compare edge
+=============================================
+
+The shapedet bench stopped with a time step too small at 16 us at tt, on the
+output node of the bench's bias mirror, which had no capacitance but its
+drain junction. A capacitance of 200 fF on that node, the wiring of a bias
+line to the detector, lets it run through at tt, slow and fast. The first
+decision, 2 us after CAL rises, is still wrong at every corner (note 33), so
+the decision error reads -2 LSB; the later decisions flip between +0.125 and
++0.25 LSB at tt. With KLU, or with 17 decisions of a quarter LSB in place of
+33 of an eighth, the bench again stopped with a time step too small, at 38 us
+on the same node and at 24 us on the mirror's gate, so it keeps its 33
+decisions without KLU (about 500 s a corner).
+
+38. Cost of CI and the start of the tran bench
+==============================================
+
+The first clean-clone run of `.ci/run` with the calibration in place took
+2485 s on 8 cores and 278 CPU-minutes, against 30 minutes and 180
+CPU-minutes. The 33 tran runs took about 60 % of it. Each started from zero
+supplies, released C_T at 8 us and measured from 18 us, and 15 of the 30
+mismatch samples stopped with a time step too small in the squarer's Q1a
+near the triangle bottom. The supply ramp rings the coil tank (20 uH and 10
+pF, 11 MHz, Q of about 1100, decay time 32 us), and that ringing sets the
+time step for tens of microseconds.
+
+The tran bench now starts from the operating point with C_T held at V_H (the
+same operating point that ngspice had already solved at the DC levels of the
+sources), releases C_T at 1 us, uses KLU, and measures one whole period from
+3 us. On the typical deck the figures from 2 us on agree with those from 18
+us on the old deck to 0.001 pp of THD. A 20 ns step limit then stopped the
+fast corner in Q1a at 9.9 us (sparse) or 27 us (KLU), and neither a larger
+iteration limit nor a smaller gmin helped. A 10 ns step limit runs through,
+with 0.255 % THD against 0.253 % before. Trapezoidal integration also ran
+through but moved the in-phase second harmonic by 0.06 pp, so gear stays.
+
+The power-down bench started from zero supplies as well and took 500 s
+averaging the current at 15 us to 20 us. It now starts from the operating
+point at full supplies and averages over 5 us to 10 us of a 10 us transient,
+54 s at the fast corner. It reads 29.5 nA against 34.9 nA before; the
+difference is the charging that had not ended 15 us after the ramp.

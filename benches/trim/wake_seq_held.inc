@@ -7,7 +7,7 @@
 * from the last. With trim_search = 0 the code is trim_code and C_T is
 * released at trim_release.
 
-.param trim_search=1 trim_scan=32 trim_span=64 trim_code=64 trim_release=8u
+.param trim_search=1 trim_scan=64 trim_span=63 trim_code=64 trim_release=8u
 .global trim_step_ctl trim_run_ctl
 
 Vtrim_step  trim_step_ctl  0  DC 0
