@@ -386,11 +386,18 @@ time step for tens of microseconds.
 
 The tran bench now starts from the operating point with C_T held at V_H (the
 same operating point that ngspice had already solved at the DC levels of the
-sources), releases C_T at 1 us, uses KLU, and measures one whole period from
-3 us. On the typical deck the figures from 2 us on agree with those from 18
-us on the old deck to 0.001 pp of THD. A 20 ns step limit then stopped the
+sources), releases C_T at 1 us, uses KLU, and measures the first whole
+period after 1.5 us, which ends by 25 us down to 75 kHz. On the typical deck
+the figures from 2 us on agree with those from 18 us on the old deck to
+0.001 pp of THD. The null search on operating points still takes about 95 s
+of each run at tt, since every one of its six points needs gmin stepping. A
+finely stepped search with the tap and code drives blended between states
+took longer (118 s), because the level shifters still switch at once, and a
+looser reltol during the search did not shorten it. A 20 ns step limit then stopped the
 fast corner in Q1a at 9.9 us (sparse) or 27 us (KLU), and neither a larger
-iteration limit nor a smaller gmin helped. A 10 ns step limit runs through,
+iteration limit nor a smaller gmin helped. A current tolerance of 100 pA
+let the fast corner run through with a 20 ns limit, but the operating point
+of the slow corner then failed. A 10 ns step limit runs through,
 with 0.255 % THD against 0.253 % before. Trapezoidal integration also ran
 through but moved the in-phase second harmonic by 0.06 pp, so gear stays.
 
@@ -399,3 +406,29 @@ averaging the current at 15 us to 20 us. It now starts from the operating
 point at full supplies and averages over 5 us to 10 us of a 10 us transient,
 54 s at the fast corner. It reads 29.5 nA against 34.9 nA before; the
 difference is the charging that had not ended 15 us after the ramp.
+
+39. Null search bent by a clipped trough
+========================================
+
+Under mismatch the tran bench's null search, at codes 32 and 96, set sample 3
+to code 50 and a THD of 3.46 % (in-phase second harmonic -3.12 %). At code 32
+the held trough of that sample needs more current than I_exp(1) + I_comp(1)
+gives (50.25 uA against an I_sub of 53.2 uA, from an expamp ratio of 0.925
+and a vgmirror ratio of 0.81), so the output diode ran dry and e read -9.5 uA
+where the straight line through the DAC gives about -31 uA. The SAR's own
+decisions, run on operating points, set 68, and the THD is then 0.32 %. The
+search now reads e at codes 64 and 127, where the trough keeps its current.
+The chip's own SAR tries low codes only below a null under 64, but a sample
+with its null just under 64 and little trough margin could lose bit 5 in the
+same way; the trough margin at low codes is left open.
+
+40. First period after release at the slow corner
+=================================================
+
+In the clean-clone CI of revision fe70755 the tran bench, which now measures
+the first whole period after release, read 0.411 % of THD and -0.22 % of
+in-phase second harmonic at the slow corner, against 0.365 % and -0.17 % on
+the old deck, which measured two periods from 18 us after a start from zero
+supplies. The typical and fast corners agree to 0.002 pp. The slow corner
+(-40 C) is therefore not fully settled one period after the release, so its
+figures read high. The row is met with either reading.

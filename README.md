@@ -53,68 +53,59 @@ The top-level ports are listed below.
 
 ## 2. Results
 
-The present revision adds the shape calibration and has not been through a
-whole `signoff run` yet. The figures of the present design come from single
-bench runs of `signoff sim` on the schematic, listed below. The wake bench
-runs the calibration in the circuit (detector, timer, sequencer through
-d_cosim). The tran bench runs 33 times in CI, which the in-circuit calibration
-does not fit, so it reads the held-shape null of e on operating points and
-runs the circuit at that code (doc/design_failures.rst, notes 34 and 35).
+The shape calibration runs at every wake-up. The wake bench runs it in the
+circuit (detector, timer, level shifters and the sequencer RTL through
+d_cosim). The tran bench runs 33 times in CI, which the in-circuit
+calibration does not fit, so it finds the held-shape null of e on operating
+points through a sequencer stand-in (benches/trim/wake_seq_held.inc), which
+replaces the detector and SAR by an ideal decision, and then runs the circuit
+at that code from its held operating point (doc/design_failures.rst, notes 34,
+35, 38 and 39).
 
-| bench | figure | tt | slow | fast |
-|-------|--------|----|------|------|
-| tran | THD over two whole periods | 0.141 % | 0.365 % | 0.253 % |
-| tran | held-shape null code | 58 | 66 | 52 |
-| tran | in-phase second harmonic | -0.002 % | -0.166 % | +0.170 % |
-| tran | amplitude | 103.8 uA | 83.4 uA | 125.0 uA |
-| tran | frequency | 97.6 kHz | 84.3 kHz | 115.0 kHz |
-| tran | power | 2.18 mW | | |
-| tran | coil DC in percent of the amplitude | -1.0 % | +15.7 % | -10.6 % |
-| wake (86 us window) | code left by the calibration | 56 | 62 | 53 |
-| wake (86 us window) | wake-up to 1 %, enable to VALID | 21.2 us, 23.7 us | 27.9 us, 30.7 us | 16.5 us, 18.6 us |
-| wake (86 us window) | npn13G2 V_CE through the transitions | 1.13 V | 1.22 V | 1.14 V |
-| pd | power-down current, both supplies | | | 34.9 nA |
-| stab | phase margin, 9 loops | 70.1 deg or more | | |
-| startup | settling of every bias output to 1 % | 3.2 us | | |
+The table below is the specification table (spec/table.md) of the run that
+`.ci/run` made on a clean clone of revision fe70755, on the schematic, with
+every block as transistors, junction areas and estimated wire loads. No
+block is drawn yet, so no figure comes from an extracted layout.
 
-Each command was `signoff sim signoff/ducova.toml BENCH --corner C --samples
-0`. A tran run took about 3.5 CPU-minutes and a wake run about 15
-CPU-minutes on one thread. The wake deck has since been cut to a 74 us
-window and has not been rerun. The noise bench finds no operating point and
-the shapedet bench stops with a time step too small, so SNR, the held-shape
-E_p and the detector error have no figure on this revision.
-
-The table below is the specification table (spec/table.md) of `signoff run
-signoff/ducova.toml` of the last revision that went through CI (the first cut
-without calibration), on the schematic, with every block as transistors,
-junction areas and estimated wire loads. No block is drawn yet, so no figure
-comes from an extracted layout.
-
-| row | limit | worst | unit | at | range over corners | status |
-|-----|-------|-------|------|----|--------------------|--------|
-| THD, every corner | at most 1 | 1.92 | % | fast | 0.47 to 1.92 | missed at slow and fast |
-| THD under mismatch, 30 samples | at most 1 | 15.2 | % | tt | 0.44 to 15.2, median 3.82 | missed |
-| THD stretch, typical | at most 0.3 | 0.47 | % | tt | | missed (stretch) |
-| SNR, 1 kHz to 100 kHz, .noise estimate | at least 66 | 55.0 | dB | tt | 55.0 to 61.6 (tt, fast) | missed, no operating point at slow |
-| frequency | 75 to 125 | 78.3 | kHz | slow | 78.3 to 115.0 | met |
-| amplitude, typical | 90 to 110 | 95.9 | uA | tt | | met |
-| amplitude, every corner | 65 to 140 | 65.05 | uA | slow | 65.05 to 130.1 | met |
-| wake-up to within 1 % | at most 50 | 15.6 | us | slow | 9.9 to 15.6 | met |
-| enable to VALID | at most 60 | 38.0 | us | slow | 25.0 to 38.0 | met |
-| VALID after settling | at least 0 | 15.1 | us | fast | 15.1 to 22.4 | met |
-| power-down current, both supplies | at most 200 | 75.4 | nA | fast | | met |
-| supply power | at most 2.2 | 2.17 | mW | tt | | met |
-| npn13G2 V_CE, running | at most 1.3 | 0.86 | V | slow | 0.76 to 0.86 | met |
-| npn13G2 V_CE, power-down and wake-up | at most 1.3 | 1.27 | V | fast | 1.17 to 1.27 | met |
-| phase margin, 8 loops | at least 60 | 65.9 | deg | fast | 65.9 to 109.7 | met |
-| start-up of the bias | at most 10 | 1.29 | us | fast | 1.03 to 1.29 | met |
+| row | limit | worst | unit | at | range | status |
+|-----|-------|-------|------|----|-------|--------|
+| THD, every corner | at most 1 | 0.411 | % | slow | 0.141 to 0.411 | met |
+| THD under mismatch, 30 samples | at most 1 | 12.98 | % | tt | 0.146 to 12.98 over 28 samples, 26 under 0.55 | missed, 2 samples gave no value |
+| THD stretch, typical | at most 0.3 | 0.141 | % | tt | | met (stretch) |
+| SNR, 1 kHz to 100 kHz, .noise estimate | at least 66 | 57.4 | dB | slow | 57.4 to 63.5 | missed |
+| frequency | 75 to 125 | 84.2 | kHz | slow | 84.2 to 115.0 | met |
+| amplitude, typical | 90 to 110 | 103.8 | uA | tt | | met |
+| amplitude, every corner | 65 to 140 | 125.0 | uA | fast | 83.5 to 125.0 | met |
+| wake-up to within 1 % | at most 50 | 27.9 | us | slow | 16.5 to 27.9 | met |
+| enable to VALID | at most 60 | 30.7 | us | slow | 18.6 to 30.7 | met |
+| VALID after settling | at least 0 | 2.11 | us | fast | 2.11 to 2.83 | met |
+| power-down current, both supplies | at most 200 | 29.5 | nA | fast | | met |
+| supply power | at most 2.2 | 2.18 | mW | tt | | met |
+| npn13G2 V_CE, running | at most 1.3 | 0.90 | V | fast | 0.86 to 0.90 | met |
+| npn13G2 V_CE, power-down and wake-up | at most 1.3 | 1.22 | V | slow | 1.13 to 1.22 | met |
+| phase margin, every loop | at least 60 | 63.9 | deg | fast | 63.9 to 99.9 | met |
+| start-up of the bias | at most 10 | 3.31 | us | fast | 3.21 to 3.31 | met |
 | model agreement, model THD, logic bench, reset test, flow | | | | | | not built yet |
 
-Those figures come from the run that `.ci/run` made on a clean clone of that
-revision, where one whole-circuit transient (tran bench, 110 us) took 2 min
-34 s at the typical corner on one thread and the whole of CI took 1449 s on 8
-cores. The whole of CI has not been run on the present revision, so its CPU
-and wall time are not recorded.
+The calibration figures of the same run are listed below.
+
+| figure | tt | slow | fast |
+|--------|----|------|------|
+| code left by the in-circuit calibration (wake) | 56 | 62 | 53 |
+| held-shape null code (tran) | 58 | 66 | 52 |
+| in-phase second harmonic (tran) | 0.000 % | -0.222 % | +0.170 % |
+| coil DC in percent of the amplitude (tran) | -1.0 % | +15.7 % | -10.6 % |
+| E_p fitted to the held shape (noise) | 1.195 | 1.107 | 1.260 |
+| shape detector decision error (shapedet) | -2 LSB | -2 LSB | -2 LSB |
+
+Under mismatch the two worst samples sit at codes 22 and 24, where the output
+diode runs out of current at the cosine trough (coil DC of -62 % and -119 %
+of the amplitude). The detector's first decision after CAL rises is wrong at
+every corner, which the later decisions are not (design failures 33 and 37).
+
+That run of `.ci/run` took 1753 s on 8 cores and 205 CPU-minutes (204 user,
+1 system), over the 180 CPU-minute budget. The 33 tran runs take about half
+of it, and the null search on operating points about 95 s of each tran run.
 
 ## 3. Commands
 
