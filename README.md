@@ -104,8 +104,12 @@ of the amplitude). The detector's first decision after CAL rises is wrong at
 every corner, which the later decisions are not (design failures 33 and 37).
 
 That run of `.ci/run` took 1753 s on 8 cores and 205 CPU-minutes (204 user,
-1 system), over the 180 CPU-minute budget. The 33 tran runs take about half
-of it, and the null search on operating points about 95 s of each tran run.
+1 system). The run of `.ci/run` on a clean clone of revision f374ec0, which
+differs from fe70755 only in the list of open items and the documents, gave
+the same table, ended with SIGNOFF OPEN and exit status 0, and took 1602 s
+on 8 cores and 185 CPU-minutes (184 user, 1 system), still over the 180
+CPU-minute budget. The 33 tran runs take about half of it, and the null
+search on operating points about 95 s of each tran run.
 
 ## 3. Commands
 
