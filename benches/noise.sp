@@ -9,7 +9,8 @@
 * slow corner no operating point is found at u = 0.99).
 * The code is the held-shape null, found as in the tran bench through the
 * sequencer stand-in. Every operating point here has the HBTs without
-* self-heating, since the whole circuit finds none with it (design failure 35).
+* self-heating, since with C_T held or the taps switched the whole circuit
+* finds none with it (design failure 35).
 .include ../circuits/ducova.spice
 .include trim/wake_seq_held.inc
 .csparam scan_c={trim_scan}

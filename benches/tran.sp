@@ -40,9 +40,9 @@ Vcoil    coil_ret 0 DC 1.65
 * held coil current at two codes and the null is interpolated. The SAR keeps
 * a bit while e < 0, so its result is the last code below the null. The
 * codes are 64 and 127, since under mismatch the output diode can run out of
-* current at the held trough at low codes, which bends e. The operating
-* points need the HBTs without self-heating, since the whole circuit finds
-* none with it.
+* current at the held trough at low codes, which bends e. The search needs
+* the HBTs without self-heating, since with the taps switched the whole
+* circuit finds no operating point with it (design failure 35).
 dc vtrim_step 0 5 1
 let held = i(vcoil)
 let e_low = held[0] + held[2] - 2 * held[1]

@@ -342,7 +342,9 @@ which each point starts from the last, and takes the transient with
 self-heating on. The noise bench, with the gate netlist of the sequencer,
 found no operating point with self-heating on or off. It now uses the
 sequencer stand-in of the tran bench with self-heating off, and is mended as
-note 36 says.
+note 36 says. The tran bench's transient does start from an operating point
+with self-heating on, at the held state with CAL low (note 38), but in two
+of 30 mismatch samples that operating point is not found either.
 
 36. Held sweep of the noise bench
 =================================

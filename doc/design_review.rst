@@ -165,6 +165,12 @@ at a corner) or minor.
        several wide rppd instances in common centroid.
      - triangle bench figure of the V_M tap under mismatch, shapedet bench
 
+The benches and rows in the last column ran in the clean-clone runs of
+`.ci/run` on revisions f374ec0 and 37a48bc, on the schematic, with the
+figures in the README, section 2. Two parts named there have not run: the
+current table redone for R15 is not built, and the triangle bench does not
+yet show the V_M tap under mismatch for R18.
+
 Two minor findings were also taken into the plan. An amplitude read from a
 held level looks settled before the oscillator starts, so amplitudes are
 taken as (max - min) / 2 over whole periods between crossings, and the wake
