@@ -10,7 +10,7 @@ NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlist rtl gates probes sim test signoff check clean
+.PHONY: all setup netlist rtl gates probes sim test signoff check detector-corners clean
 
 STDCELL   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY   := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -75,6 +75,12 @@ test: setup
 check: setup all
 	$(MAKE) signoff
 	$(MAKE) test
+
+# detector bench at the corners that CI leaves out, results in README section 2
+detector-corners: setup all
+	for corner in slow fast; do \
+	    signoff sim signoff/ducova.toml shapedet --corner $$corner --out build/detector/$$corner || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Tools and Python packages

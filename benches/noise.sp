@@ -41,6 +41,9 @@ Rcoil    coil_mid coil_ret 1.257
 Vcoil    coil_ret 0 1.65
 Hsense   sense 0 Vcoil 1
 
+* keeps the PTAT core out of its state with no current, as in the tran bench
+.nodeset v(xdut.xcore.xbias.eb)=0.055
+
 .control
 * held-shape null, read as in the tran bench
 dc vtrim_step 0 5 1

@@ -30,6 +30,12 @@ Vcoil    coil_ret 0 DC 1.65
 
 .meas tran vce_max_v max v(vce_max) from=1u to=25u
 
+* The PTAT core also has a state with no current. The nodeset steers its
+* operating points away from it, and let two null searches through that
+* stopped without it (design failure 41). The emitter of the core's N side
+* sits near V_T ln 8 = 54 mV at every corner.
+.nodeset v(xdut.xcore.xbias.eb)=0.055
+
 .control
 
 * ------------------------------------------------------------------------------
@@ -42,9 +48,16 @@ Vcoil    coil_ret 0 DC 1.65
 * codes are 64 and 127, since under mismatch the output diode can run out of
 * current at the held trough at low codes, which bends e. The search needs
 * the HBTs without self-heating, since with the taps switched the whole
-* circuit finds no operating point with it (design failure 35).
+* circuit finds no operating point with it (design failure 35). A sweep that
+* stops early leaves fewer than six points, and the bench then stops before
+* the transient, so no code is read from a partial sweep (design failure 41).
 dc vtrim_step 0 5 1
 let held = i(vcoil)
+let points = length(held)
+if points < 6
+  echo "null search stopped after $&points of 6 points"
+  quit 1
+end
 let e_low = held[0] + held[2] - 2 * held[1]
 let e_high = held[5] + held[3] - 2 * held[4]
 let null = scan_c + span_c * e_low / (e_low - e_high)

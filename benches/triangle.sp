@@ -164,12 +164,21 @@ let tri_asym_pct = 100*(2*thigh - tper)/(0.5*tper)
 let first_ramp = (tfirst - trun)/(0.5*tper)
 let window_mv = 1e3*dv
 let glitch_mv = 1e3*max(vhavg - vhmin, vlavg - vlmin)
+
+* Shares of the vertex figures: CP past each threshold, and the current held
+* at V_H (converter offset and standing current). The bottom also carries the
+* converter's response at the vertex.
+let bottom_vertex_pct = 100*(vhavg - vcmax)/dv
+let top_vertex_pct = 100*(vlavg - vcmin)/dv
+let hold_zero_pct = 100*ih0/ip
+
 let supply_osc_ua = 1e6*isupo
 let supply_win_ua = 1e6*isupw
 let supply_ua = supply_osc_ua + supply_win_ua
 print hold_us ip_ua itri_hold0_na hold_mid_pct hold_settle_pct vm_error_pct
 print freq_khz tri_bottom_pct tri_top_pct tri_window_pct itri_min_na itri_max_ua
 print turnaround_ns top_ns bottom_ns tri_asym_pct first_ramp window_mv glitch_mv
+print bottom_vertex_pct top_vertex_pct hold_zero_pct
 print supply_osc_ua supply_win_ua supply_ua
 .endc
 .end

@@ -434,3 +434,109 @@ the old deck, which measured two periods from 18 us after a start from zero
 supplies. The typical and fast corners agree to 0.002 pp. The slow corner
 (-40 C) is therefore not fully settled one period after the release, so its
 figures read high. The row is met with either reading.
+
+41. Null search and transient stopped under mismatch
+====================================================
+
+With the expamp arrays at 16 units, six of 30 mismatch samples of the tran
+bench stopped on a time step too small, every time reported at an HBT of
+the PTAT core (xq1_1 or xq4 of ptat_bias): three in the null search, one at
+the operating point of the transient and two in the transient, at 11 us and
+21 us, both at a cosine peak. A null search that stopped after three of its
+six points had also set code 127 from the points it had. The probed bias
+nodes stayed flat to 10 uV up to the stop, so the core itself did not move,
+and which samples stopped changed with every numerical setting tried:
+
+* A nodeset of 55 mV on the emitter of the core's N side let two searches
+  through.
+* Self-heating off in the 49 HBTs of ptat_bias, which carry at most 2 uW
+  each (0.02 K with the kit's thermal resistance), let one transient through.
+  Five other samples then stopped.
+* gmin at 1e-11 S, ten times the default, let four of those five through,
+  and three other searches then stopped.
+* Six separate operating points in place of the DC sweep found the point at
+  which the sweep's first step had failed in one sample, but the typical
+  corner's own first point then had no solution.
+
+Only the nodeset is kept. The tran bench now stops before the transient
+when a sweep leaves fewer than six points. About five of 30 samples stop in
+each setting, and the cause is not found.
+
+42. Converter loop margin with longer loads
+===========================================
+
+To cut the share of the V-to-I converter loads in its offset, the loads and
+the second-stage PMOS were lengthened from 4 um to 8 um together with a
+32 um by 16 um pair. The phase margin of the tix loop fell from 70 deg to
+23 deg at the typical corner (stab bench), and the held levels settled to
+only 4.6 % in 1 us (triangle bench). Loads of 6 um with a 24 um by 12 um
+pair still gave 47 deg, and the 32 um by 16 um pair on the original loads
+gave 57 deg. The loads keep 2 um by 4 um. A 24 um by 12 um pair left
+64 deg at the typical corner but 57.6 deg at the fast corner (note 45), so
+the pair keeps 16 um by 8 um.
+
+43. Comparator delay from larger pairs and loads
+================================================
+
+Window comparator pairs of 36 um by 18 um (high) and 36 um by 15 um (low),
+with loads of 18 um by 18 um and 20 um by 40 um, made the comparators
+400 ns slower at the typical corner, and the triangle ran at 80 kHz with
+the vertices 200 ns and 410 ns past the thresholds (triangle bench). Pairs
+of 30 um by 15 um on the original loads still added 35 ns and took I_tri to
+-43 nA at the bottom. The delay also follows the tail current, and 5 % more
+tail current moved both vertices by 5 ns, or 0.09 % of I_p. The pairs and
+loads keep their sizes. Tail mirrors lengthened from 2 um to 4 um at the
+same W/L drew 4.8 uA more supply current, because the kit's hv NMOS carries
+19 % more current at 4 um than at 2 um for the same gate voltage (PMOS 8 %
+less), so they keep their sizes too.
+
+44. Held levels slowed by larger standing-current devices
+=========================================================
+
+The standing-current source and its replica were enlarged to 32 um by
+16 um and the sink pair to 24 um by 48 um, for a smaller spread of the
+pedestal. At the slow corner the held levels then moved by 0.053 % of I_p
+between 1 us into a step and its end, against 0.025 % before, and the held
+midpoint read -0.022 % against -0.004 % (triangle bench). The original sizes
+gave 0.022 % and -0.004 % again. These devices keep their sizes.
+
+45. Larger followers and converter pair bent the running shape
+==============================================================
+
+To bring the triangle bottom and top under 0.1 % sigma, the followers of
+C_T, V_H and V_L in wincomp went from 24 um to 32 um square, the converter
+pair from 16 um by 8 um to 24 um by 12 um, and C_T and R_z were resized to
+keep the frequency. Under mismatch (triangle bench, 30 samples at tt) the
+bottom fell from 0.277 % to 0.240 % sigma and the top from 0.233 % to
+0.221 %, still short of 0.1 %. In the whole circuit the THD rose from
+0.160 % to 0.262 % at tt and from 0.231 % to 0.453 % at fast (tran bench,
+in-phase second harmonic +0.29 % at fast), and the converter loop kept
+57.6 deg of phase margin at fast, under the 60 deg row (stab bench). The
+followers alone gave 0.419 % at fast and left the typical operating point
+without a solution. Both changes were taken back. The degenerated ramp
+sources (MNC, MNP and MNCR at 32 um square over 1 Mohm, MPC and MPRL at
+40 um square over 250 kohm) are kept, since they leave THD and phase margin
+as they were and take the rise against fall time from 0.098 % to 0.063 %
+sigma.
+
+46. Output diode dry at the trough under mismatch
+=================================================
+
+In the clean-clone CI of revision bba74a3, mismatch samples 17 and 20 gave
+12.98 % and 2.95 % of THD. At their codes, 24 and 22, the output diode of
+outstage had no current left at the cosine trough. Their expamp output to
+reference area ratios were 0.853 and 0.900 (4 units each, 7.1 % sigma),
+and their squarer gains 1.072 and 1.061, which raise E_p and lower
+I_exp(1). At the null, I_comp scales with I_exp, so I_exp(1) + I_comp(1)
+fell below the fixed I_sub. QR and QO of expamp now have 16 units each
+(3.5 % sigma), with the wire loads on BREF, ISQ1, CREF and COUT raised,
+and R_A is refitted from 390 ohm to 372 ohm, because the larger arrays drop
+less across their emitter and base resistance. The shaper bench then fits
+E_p = 1.142 at tt, 1.137 at slow and 1.151 at fast, and the trough margin at
+fast rose from 0.084 to 0.094 I_E. With the arrays at 16 units and R_A at
+385 ohm, 25 of 30 samples ran (signoff sim at tt, schematic), from 0.18 %
+to 0.60 %, and five stopped on a time step too small (note 41). With R_A at
+372 ohm and the degenerated ramp sources of note 45, 28 of 30 ran, from
+0.187 % to 0.596 % (median 0.294 %), and two stopped in the null search. More trough
+margin costs G_o times as much supply current, and the supply power is
+within 0.1 % of its limit.
