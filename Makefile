@@ -10,7 +10,7 @@ NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlist rtl gates probes sim test signoff check detector-corners clean
+.PHONY: all setup netlist rtl gates probes sim test signoff check detector-corners triangle-sensitivity clean
 
 STDCELL   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY   := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -81,6 +81,12 @@ detector-corners: setup all
 	for corner in slow fast; do \
 	    signoff sim signoff/ducova.toml shapedet --corner $$corner --out build/detector/$$corner || exit 1; \
 	done
+
+# threshold-mismatch shares of the triangle figures at tt, table in doc/
+triangle-sensitivity: setup all
+	signoff sim signoff/ducova.toml triangle --corner tt --samples 0 --out build/sensitivity/base
+	python3 scripts/vth_sensitivity.py build/sensitivity/base/spec/triangle/tt \
+	    build/sensitivity/runs doc/triangle_sensitivity.md
 
 # ------------------------------------------------------------------------------
 # Tools and Python packages

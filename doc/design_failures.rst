@@ -474,6 +474,11 @@ pair still gave 47 deg, and the 32 um by 16 um pair on the original loads
 gave 57 deg. The loads keep 2 um by 4 um. A 24 um by 12 um pair left
 64 deg at the typical corner but 57.6 deg at the fast corner (note 45), so
 the pair keeps 16 um by 8 um.
+Run again on revision 999da5b, a 32 um by 16 um pair on 4 um by
+8 um loads (two each) gave 56.7 deg at the typical corner and 41.6 deg at
+the fast corner, and a turnaround residual of 23.1 ns at the typical corner
+against 8.7 ns (stab and triangle benches, signoff sim at the three
+corners), so it was taken back.
 
 43. Comparator delay from larger pairs and loads
 ================================================
@@ -540,3 +545,57 @@ to 0.60 %, and five stopped on a time step too small (note 41). With R_A at
 0.187 % to 0.596 % (median 0.294 %), and two stopped in the null search. More trough
 margin costs G_o times as much supply current, and the supply power is
 within 0.1 % of its limit.
+
+47. Null search and transient operating point under mismatch
+============================================================
+
+In the clean-clone CI of revision 999da5b, mismatch samples 10 and 11 of
+the tran bench gave no value. Sample 11's null search stopped at its last
+point, and the bench stopped as note 41 has it. Sample 10's sweep stopped at
+its first point and left no vector at all, so the point count could not be
+read, its test did not act, and the transient ran at the default code: only
+the errors in its log kept the sample out of the row. Run alone (ngspice on
+the decks of the two samples, schematic), both sweeps finished with itl1 =
+300 and itl2 = 200, and also with gmin at 1e-11 S, and the two settings
+gave the same held currents to 0.012 uA. A sweep run again after a stopped
+one, without a reset, stopped again.
+
+The transient's operating point, with self-heating on, was less forgiving.
+At its code 45, sample 10 found none in the default setting and found one
+with the raised limits or with gmin at 1e-11 S. With the raised limits in
+the transient too, sample 4 found none (it finds one in the default), and
+with gmin at 1e-11 S in the transient the fast corner found none. A retry
+in another setting leaves the first run's errors in the log, and signoff
+counts a run with errors as one without a value. The tran bench now raises
+the iteration limits for the sweep alone and keeps the default for the
+transient, and it counts points and the transient's end time from vectors
+first set in the const plot, so a run that leaves no vector reads as
+stopped. Sample 10 therefore still has no operating point for its
+transient, and the cause in the PTAT core (note 41) is not found.
+
+48. Triangle bottom and top above 0.1 % sigma
+=============================================
+
+Notes 42 to 45 enlarged the converter, comparator and standing-current
+devices to bring the triangle bottom and top under 0.1 % of I_p sigma, and
+each change was taken back for phase margin, comparator delay, settling or
+THD. To find what is left, `make triangle-sensitivity` runs the triangle
+bench at the typical corner once as it is and once for each of 39 MOS
+devices of tri_osc and wincomp with its threshold moved by 1 mV, and
+weights each change by the kit's threshold sigma of that device
+(doc/triangle_sensitivity.md, written by scripts/vth_sensitivity.py,
+schematic). The threshold part of the sigma is 0.189 % of I_p for the
+bottom and 0.227 % for the top, against 0.277 % and 0.233 % from 30
+mismatch samples. The converter's pair (0.080 % each) and loads (0.062 %
+each) give 0.142 % for the bottom and 0.151 % for the top, since its offset
+moves both alike. The high comparator's pair (0.064 % each), the followers
+(0.038 % each) and its tail (0.032 %) come next for the bottom; the low
+comparator's loads (0.077 % each), its pair (0.051 % each), the followers
+(0.041 % each) and the unit MNWB that sets its tail current (0.075 %) for
+the top. The converter alone is above 0.1 %, and halving its offset takes
+four times the pair and load area, which the tix loop did not keep stable
+(note 42). Within this loop's compensation and the 2.2 mW supply, sizing
+leaves the bottom and top above 0.1 %; an offset-cancelled converter and
+comparators would be the next step. The THD under mismatch stays within its
+1 % row with these figures (0.187 % to 0.596 % over 28 samples, note 46).
+
