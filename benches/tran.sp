@@ -48,17 +48,12 @@ Vcoil    coil_ret 0 DC 1.65
 * codes are 64 and 127, since under mismatch the output diode can run out of
 * current at the held trough at low codes, which bends e. The search needs
 * the HBTs without self-heating, since with the taps switched the whole
-* circuit finds no operating point with it (design failure 35).
-* Two mismatch samples stopped in the sweep in the default iteration limits,
-* one at its first point and one at its last, and finished with itl1 = 300
-* and itl2 = 200. A point that converges within the default limits takes the
-* same iterations as before. The transient keeps the default limits, since
-* its operating point with self-heating was not found in the raised ones for
-* a sample that finds it in the default (design failure 47). points is first
-* set in the const plot, so a sweep that makes no vector at all also reads
-* as 0 points, and the bench then stops before the transient, so no code is
-* read from a partial sweep.
-option itl1=300 itl2=200
+* circuit finds no operating point with it (design failure 35). Under
+* mismatch a few sweeps stop on a time step too small, and which ones
+* changes with every numerical setting tried (design failures 41 and 47).
+* points is first set in the const plot, so a sweep that makes no vector at
+* all also reads as 0 points, and the bench then stops before the transient,
+* so no code is read from a partial sweep.
 let points = 0
 dc vtrim_step 0 5 1
 let held = i(vcoil)
@@ -97,7 +92,6 @@ alterparam hbt_selft = 1
 reset
 alter vtrim_run dc = 0
 option klu
-option itl1=100 itl2=50
 
 * tend is first set in the const plot, so a run that makes no vector reads
 * as stopped at 0 s, and the bench then writes no waveform.

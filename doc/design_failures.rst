@@ -566,12 +566,16 @@ with the raised limits or with gmin at 1e-11 S. With the raised limits in
 the transient too, sample 4 found none (it finds one in the default), and
 with gmin at 1e-11 S in the transient the fast corner found none. A retry
 in another setting leaves the first run's errors in the log, and signoff
-counts a run with errors as one without a value. The tran bench now raises
-the iteration limits for the sweep alone and keeps the default for the
-transient, and it counts points and the transient's end time from vectors
-first set in the const plot, so a run that leaves no vector reads as
-stopped. Sample 10 therefore still has no operating point for its
-transient, and the cause in the PTAT core (note 41) is not found.
+counts a run with errors as one without a value. The raised limits in the
+sweep alone were then run in the clean-clone CI of revision 7885158: samples
+10 and 11 finished their sweeps, sample 10 found no operating point for its
+transient, and the sweeps of samples 14, 20 and 28, which finish in the
+default limits, stopped, so 26 of 30 samples gave a value, and the run took
+1929 s and 213.5 CPU-minutes against 1684 s and 176.9 before. The tran bench
+keeps the default limits. It counts points and the transient's end time
+from vectors first set in the const plot, so a sweep that leaves no vector
+stops the bench before the transient. The cause in the PTAT core (note 41)
+is not found.
 
 48. Triangle bottom and top above 0.1 % sigma
 =============================================
