@@ -63,53 +63,76 @@ at that code from its held operating point (doc/design_failures.rst, notes 34,
 35, 38 and 39).
 
 The table below is the specification table (spec/table.md) of the run that
-`.ci/run` made on a clean clone of revision fe70755, on the schematic, with
+`.ci/run` made on a clean clone of revision 211a4c6, on the schematic, with
 every block as transistors, junction areas and estimated wire loads. No
 block is drawn yet, so no figure comes from an extracted layout.
 
 | row | limit | worst | unit | at | range | status |
 |-----|-------|-------|------|----|-------|--------|
-| THD, every corner | at most 1 | 0.411 | % | slow | 0.141 to 0.411 | met |
-| THD under mismatch, 30 samples | at most 1 | 12.98 | % | tt | 0.146 to 12.98 over 28 samples, 26 under 0.55 | missed, 2 samples gave no value |
-| THD stretch, typical | at most 0.3 | 0.141 | % | tt | | met (stretch) |
-| SNR, 1 kHz to 100 kHz, .noise estimate | at least 66 | 57.4 | dB | slow | 57.4 to 63.5 | missed |
-| frequency | 75 to 125 | 84.2 | kHz | slow | 84.2 to 115.0 | met |
-| amplitude, typical | 90 to 110 | 103.8 | uA | tt | | met |
-| amplitude, every corner | 65 to 140 | 125.0 | uA | fast | 83.5 to 125.0 | met |
-| wake-up to within 1 % | at most 50 | 27.9 | us | slow | 16.5 to 27.9 | met |
-| enable to VALID | at most 60 | 30.7 | us | slow | 18.6 to 30.7 | met |
-| VALID after settling | at least 0 | 2.11 | us | fast | 2.11 to 2.83 | met |
+| THD, every corner | at most 1 | 0.333 | % | slow | 0.163 to 0.333 | met |
+| THD under mismatch, 30 samples | at most 1 | 0.596 | % | tt | 0.187 to 0.596 over 28 samples, median 0.299 | not measured, 2 samples gave no value |
+| THD stretch, typical | at most 0.3 | 0.163 | % | tt | | met (stretch) |
+| SNR, 1 kHz to 100 kHz, .noise estimate | at least 66 | 57.4 | dB | slow | 57.4 to 63.1 | missed |
+| frequency | 75 to 125 | 84.0 | kHz | slow | 84.0 to 114.7 | met |
+| amplitude, typical | 90 to 110 | 100.7 | uA | tt | | met |
+| amplitude, every corner | 65 to 140 | 81.8 | uA | slow | 81.8 to 120.4 | met |
+| wake-up to within 1 % | at most 50 | 27.9 | us | slow | 16.6 to 27.9 | met |
+| enable to VALID | at most 60 | 30.7 | us | slow | 18.7 to 30.7 | met |
+| VALID after settling | at least 0 | 2.11 | us | fast | 2.11 to 2.86 | met |
 | power-down current, both supplies | at most 200 | 29.5 | nA | fast | | met |
-| supply power | at most 2.2 | 2.18 | mW | tt | | met |
+| supply power | at most 2.2 | 2.1985 | mW | tt | | met |
 | npn13G2 V_CE, running | at most 1.3 | 0.90 | V | fast | 0.86 to 0.90 | met |
 | npn13G2 V_CE, power-down and wake-up | at most 1.3 | 1.22 | V | slow | 1.13 to 1.22 | met |
-| phase margin, every loop | at least 60 | 63.9 | deg | fast | 63.9 to 99.9 | met |
+| phase margin, every loop | at least 60 | 63.9 | deg | fast | 63.9 to 93.9 | met |
 | start-up of the bias | at most 10 | 3.31 | us | fast | 3.21 to 3.31 | met |
 | model agreement, model THD, logic bench, reset test, flow | | | | | | not built yet |
 
-The calibration figures of the same run are listed below.
+The calibration figures of the same run are listed below. The detector
+bench runs at tt in CI; its slow and fast figures come from
+`make detector-corners` on revision 999da5b, whose circuits are those of
+211a4c6.
 
 | figure | tt | slow | fast |
 |--------|----|------|------|
 | code left by the in-circuit calibration (wake) | 56 | 62 | 53 |
-| held-shape null code (tran) | 58 | 66 | 52 |
-| in-phase second harmonic (tran) | 0.000 % | -0.222 % | +0.170 % |
-| coil DC in percent of the amplitude (tran) | -1.0 % | +15.7 % | -10.6 % |
-| E_p fitted to the held shape (noise) | 1.195 | 1.107 | 1.260 |
+| held-shape null code (tran) | 58 | 65 | 53 |
+| in-phase second harmonic (tran) | -0.028 % | -0.126 % | +0.124 % |
+| coil DC in percent of the amplitude (tran) | +3.6 % | +18.7 % | -5.1 % |
+| E_p fitted to the held shape (noise) | 1.215 | 1.155 | 1.263 |
+| E_p fitted to the running shape (shaper) | 1.142 | 1.1365 | 1.151 |
 | shape detector decision error (shapedet) | -2 LSB | -2 LSB | -2 LSB |
 
-Under mismatch the two worst samples sit at codes 22 and 24, where the output
-diode runs out of current at the cosine trough (coil DC of -62 % and -119 %
-of the amplitude). The detector's first decision after CAL rises is wrong at
-every corner, which the later decisions are not (design failures 33 and 37).
+Under mismatch (30 seeded samples at tt, tran bench of the same run), 28
+samples gave a THD from 0.187 % to 0.596 %, with a median of 0.299 %; 14
+are under 0.3 % and 27 under 0.5 %, and the worst is sample 1. Samples 10
+and 11 stopped in the null search on a time step too small in the PTAT
+core, at the first and the last of its six points, so they gave no value
+and the row is not measured (design failures 41 and 47). The same samples
+stopped in the CI of 999da5b, which gave the same table.
 
-That run of `.ci/run` took 1753 s on 8 cores and 205 CPU-minutes (204 user,
-1 system). The run of `.ci/run` on a clean clone of revision f374ec0, which
-differs from fe70755 only in the list of open items and the documents, gave
-the same table, ended with SIGNOFF OPEN and exit status 0, and took 1602 s
-on 8 cores and 185 CPU-minutes (184 user, 1 system), still over the 180
-CPU-minute budget. The 33 tran runs take about half of it, and the null
-search on operating points about 95 s of each tran run.
+The detector's first decision after CAL rises is wrong at every corner,
+which the later decisions are not (design failures 33 and 37).
+
+In the triangle bench under mismatch (30 samples at tt, signoff sim on
+revision 999da5b, schematic), the rise against fall time has 0.063 % sigma
+(goal 0.1 %), the bottom 0.277 % and the top 0.233 % of I_p (goal 0.1 %
+each), and the V_M tap 0.015 %. `make triangle-sensitivity` splits the
+threshold part of the bottom and top sigma by device
+(doc/triangle_sensitivity.md, generated by scripts/vth_sensitivity.py on
+the same circuits): the V-to-I converter's pair and loads give 0.142 % and
+0.151 %, the comparators' pairs, loads, followers and tail bias the rest
+(design failure 48).
+
+That run of `.ci/run` took 1717 s on 8 cores and 179.8 CPU-minutes (178.9
+user, 0.9 system), within the 30 minutes and 180 CPU-minutes of the budget
+but only just. The run on a clean clone of 999da5b took 1684 s and 176.9
+CPU-minutes, and the run of 7885158, whose null search raised the DC
+iteration limits, took 1929 s and 213.5 CPU-minutes with four samples
+without a value (design failure 47). One tran bench at the slow corner, run
+alone afterwards (`signoff sim signoff/ducova.toml tran --corner slow
+--samples 0`), took 155 CPU-seconds (154.4 user, 0.6 system) in 154 s. The
+33 tran runs, the three wake runs (about 14 minutes each) and the detector
+bench take most of the budget.
 
 ## 3. Commands
 
@@ -144,7 +167,7 @@ item is on the list of open items, signoff/pending, which CI prints.
 | rtl/ | wake_seq, SystemVerilog |
 | benches/ | ngspice decks, one per bench, and the stability fragments |
 | measure/ | post scripts of the benches (THD, wake-up, DC-swept shaper THD) |
-| scripts/ | netlist helpers run by make (gate netlist, V_CE probes) |
+| scripts/ | netlist helpers run by make (gate netlist, V_CE probes), threshold budget of the triangle |
 | signoff/ | configuration, locked limits, open items |
 | tests/ | pytest tests, planted faults |
-| doc/ | design review, design failures |
+| doc/ | design review, design failures, threshold budget of the triangle (generated) |
