@@ -542,8 +542,8 @@ fast rose from 0.084 to 0.094 I_E. With the arrays at 16 units and R_A at
 385 ohm, 25 of 30 samples ran (signoff sim at tt, schematic), from 0.18 %
 to 0.60 %, and five stopped on a time step too small (note 41). With R_A at
 372 ohm and the degenerated ramp sources of note 45, 28 of 30 ran, from
-0.187 % to 0.596 % (median 0.294 %), and two stopped in the null search. More trough
-margin costs G_o times as much supply current, and the supply power is
+0.187 % to 0.596 % (median 0.299 %), and two stopped in the null search.
+More trough margin costs G_o times as much supply current, and the supply power is
 within 0.1 % of its limit.
 
 47. Null search and transient operating point under mismatch

@@ -8,12 +8,13 @@ BASE holds run.sp and cells.spice of the triangle bench at one corner, as
 `signoff sim signoff/ducova.toml triangle --corner tt --samples 0 --out DIR`
 writes them under DIR/spec/triangle/tt. In a folder of WORK for each run,
 the deck runs once as it is and once for each MOS device below with a 1 mV
-source in series with its gate, which moves its threshold by 1 mV. Each figure's change per mV times the kit's
-threshold sigma of that device, A_VT / sqrt(W L m) with A_VT = 7 mV um for
-sg13_hv_nmos and 4.5 mV um for sg13_hv_pmos (sg13g2_moshv_mismatch.lib),
-is its share of the figure's sigma; the root sum of squares of the shares is
-the threshold part of the sigma. Mobility, resistor and HBT mismatch are
-left out. The table goes to OUT.md, which this script writes.
+source in series with its gate, which moves its threshold by 1 mV. Each
+figure's change per mV times the kit's threshold sigma of that device,
+A_VT / sqrt(W L m) with A_VT = 7 mV um for sg13_hv_nmos and 4.5 mV um for
+sg13_hv_pmos (sg13g2_moshv_mismatch.lib), is its share of the figure's
+sigma; the root sum of squares of the shares is the threshold part of the
+sigma. Mobility, resistor and HBT mismatch are left out. The table goes to
+OUT.md, which this script writes.
 """
 import concurrent.futures
 import math
