@@ -603,3 +603,60 @@ leaves the bottom and top above 0.1 %; an offset-cancelled converter and
 comparators would be the next step. The THD under mismatch stays within its
 1 % row with these figures (0.187 % to 0.596 % over 28 samples, note 46).
 
+
+49. Operating points with the squarer input at the converter's offset
+=====================================================================
+
+The samples that stopped in notes 41 and 47 share one state. With C_T or
+the converter input held at V_H, the squarer's input branch carries only
+the V-to-I converter's offset and the standing-current error. In the
+triangle bench under mismatch (30 samples at tt, signoff sim, schematic)
+that held current runs from -0.12 % to +0.41 % of I_p, and it lies within
+0.07 % of zero in the four samples that stopped (10, 11, 17 and 19). The
+typical circuit holds about 8 nA there. Where the current is negative, the
+node ITRI falls to 0.24 V and every HBT of the branch is cut off (sample 24
+at its code 76, operating point without self-heating). With self-heating
+on, ngspice then reports a temperature of NaN in the first iterations,
+whichever single HBT is given self-heating, and in the whole circuit the
+operating point is lost. The running triangle passes the same state at each
+bottom, where the transients of note 41 stopped, at a cosine peak.
+
+Runs of the tran deck of single samples (ngspice on the signoff run decks,
+schematic) showed the following.
+
+* KLU found no operating point for the transient in samples 10 and 11, and
+  none in any sample or at tt once C_T was pulled off V_H, where the default
+  solver found one.
+* Nodesets of every node from the typical operating point let the first
+  point of sample 10's search converge without stepping and cut the typical
+  first point from 13.7 s to 2.6 s. The held currents and the THD at tt were
+  the same to all printed digits.
+* With the high code at 112 in place of 127, sample 11 finished its search,
+  and samples 17 and 19 stopped in it.
+* A DC sweep that moves every drive gradually between two taps still needed
+  gmin stepping at each level-shifter change and took 125 s at tt.
+* Holding C_T at u = 0.01 and 0.99 by a bench source in place of the taps
+  moved the code at tt from 58 to 57 and the THD from 0.163 % to 0.301 %,
+  since one code moves the in-phase H2 by about 0.2 %, so the search must
+  hold the taps as the calibration does. Moving C_T from tap to tap through
+  a bench source with the triangle running stopped at tt at V_H, where the
+  high comparator sits on its threshold.
+* With the triangle running from the start and C_T held near V_H by a bench
+  source, the high comparator turned 70 mV late after the release and the
+  V_CE maximum rose from 0.86 V to 1.03 V.
+* The transient started with C_T pulled a few mV below V_H through 1 kohm
+  against the hold switch and let go after 100 ns, with the default solver
+  and the nodesets, gave the same code and THD at tt (58, 0.1626 %). Over
+  the 30 samples (signoff sim at tt) 27 gave a value: samples 10, 17, 19
+  and 24 ran, samples 11 and 18 stopped at the search's last point, and
+  sample 29 stopped in the transient at 11.4 us, at the first triangle
+  bottom after the release. The tran bench keeps its setting, which gives
+  28 of 30.
+
+Every numerical setting moves the stop between samples because the state
+itself is degenerate. The squarer input must keep a current well above the
+offset spread at the vertex taps and at the bottom. The pedestal of at most
+0.1 % of I_p that the plan allows does not give that against 0.28 % sigma
+of offset, and even at 0.1 % sigma one sample in six would still cross
+zero. The THD under mismatch therefore waits on an offset-cancelled
+converter (note 48) that takes the offset well under the pedestal.
