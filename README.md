@@ -135,8 +135,10 @@ iteration limits, took 1929 s and 213.5 CPU-minutes with four samples
 without a value (design failure 47). The run on a clean clone of f902d74,
 which differs from 211a4c6 only in a script's docstring and the design
 failures, gave the same values and took 1461 s and 156.8 CPU-minutes (156.0
-user, 0.8 system), so the same work has cost from 157 to 180 CPU-minutes
-from run to run. One tran bench at the slow corner, run
+user, 0.8 system). The run on a clean clone of 6689c9f, whose circuits and
+benches are those of 211a4c6, gave the same table and took 1212 s and 129.8
+CPU-minutes (129.1 user, 0.7 system), so the same work has cost from 130 to
+180 CPU-minutes from run to run. One tran bench at the slow corner, run
 alone afterwards (`signoff sim signoff/ducova.toml tran --corner slow
 --samples 0`), took 155 CPU-seconds (154.4 user, 0.6 system) in 154 s. The
 33 tran runs, the three wake runs (about 14 minutes each) and the detector
