@@ -604,22 +604,27 @@ comparators would be the next step. The THD under mismatch stays within its
 1 % row with these figures (0.187 % to 0.596 % over 28 samples, note 46).
 
 
-49. Operating points with the squarer input at the converter's offset
-=====================================================================
+49. Operating points at the triangle bottom under mismatch
+==========================================================
 
-The samples that stopped in notes 41 and 47 share one state. With C_T or
-the converter input held at V_H, the squarer's input branch carries only
-the V-to-I converter's offset and the standing-current error. In the
-triangle bench under mismatch (30 samples at tt, signoff sim, schematic)
-that held current runs from -0.12 % to +0.41 % of I_p, and it lies within
-0.07 % of zero in the four samples that stopped (10, 11, 17 and 19). The
-typical circuit holds about 8 nA there. Where the current is negative, the
-node ITRI falls to 0.24 V and every HBT of the branch is cut off (sample 24
-at its code 76, operating point without self-heating). With self-heating
-on, ngspice then reports a temperature of NaN in the first iterations,
-whichever single HBT is given self-heating, and in the whole circuit the
-operating point is lost. The running triangle passes the same state at each
-bottom, where the transients of note 41 stopped, at a cosine peak.
+Of the stops of notes 41 and 47 and of the runs below whose point is known,
+all but one lie at a state with the converter input at V_H (u = 0): the
+first and the last points of the null search, the transient's operating
+point with C_T held at V_H, and the transient at a triangle bottom, at a
+cosine peak. The exception is a step from u = 1 to u = 0.5. At V_H the
+squarer's input branch carries only what is left between the converter and
+its standing current, so its HBTs run at a few nA or none. The typical
+circuit holds ITRI at 0.91 V there (null search, first point, no self-
+heating), samples 10 and 11 at 1.0 V, and samples 3, 5, 20 and 24 at 0.17 V
+to 0.24 V with the branch cut off. Sample 24 also holds the branch cut off
+at the transient's operating point, and there, with self-heating on, ngspice
+reports a temperature of NaN in the first iterations whichever single HBT is
+given self-heating, and the operating point is lost. Which samples stop does
+not follow the branch current, though. Samples 10 and 11 carry more than the
+typical circuit, sample 3 is cut off and never stopped, and of the 14
+samples whose held bottom in the triangle bench lies within 0.07 % of I_p of
+zero (30 samples at tt, signoff sim), 6 stopped in one setting or another,
+against 5 of the other 16. The cause is not found.
 
 Runs of the tran deck of single samples (ngspice on the signoff run decks,
 schematic) showed the following.
@@ -650,13 +655,7 @@ schematic) showed the following.
   the 30 samples (signoff sim at tt) 27 gave a value: samples 10, 17, 19
   and 24 ran, samples 11 and 18 stopped at the search's last point, and
   sample 29 stopped in the transient at 11.4 us, at the first triangle
-  bottom after the release. The tran bench keeps its setting, which gives
-  28 of 30.
+  bottom after the release.
 
-Every numerical setting moves the stop between samples because the state
-itself is degenerate. The squarer input must keep a current well above the
-offset spread at the vertex taps and at the bottom. The pedestal of at most
-0.1 % of I_p that the plan allows does not give that against 0.28 % sigma
-of offset, and even at 0.1 % sigma one sample in six would still cross
-zero. The THD under mismatch therefore waits on an offset-cancelled
-converter (note 48) that takes the offset well under the pedestal.
+No setting gives all 30 samples, and the tran bench keeps its setting,
+which gives 28 of 30.

@@ -81,9 +81,9 @@ at a corner) or minor.
      - Self-heating stays on. The pd bench sets ``hbt_selft = 0`` with its
        reason.
      - every bench completing, shaper bench goal on the THD change; under
-       mismatch the tran bench does not complete in two samples, whose
-       squarer input holds only the converter's offset at the V_H tap
-       (design failure 49)
+       mismatch the tran bench does not complete in two samples, which stop
+       at V_H, where the squarer input carries a few nA or none (design
+       failure 49)
    * - R9
      - ``d_cosim`` draws no supply current, so the pd bench cannot see the
        1.2 V domain.

@@ -103,16 +103,15 @@ bench runs at tt in CI; its slow and fast figures come from
 | shape detector decision error (shapedet) | -2 LSB | -2 LSB | -2 LSB |
 
 Under mismatch (30 seeded samples at tt, tran bench of the same run), 28
-samples gave a THD from 0.187 % to 0.596 %, with a median of 0.299 %; 14
-are under 0.3 % and 27 under 0.5 %, and the worst is sample 1. Samples 10
-and 11 stopped in the null search on a time step too small in the PTAT
-core, at the first and the last of its six points, so they gave no value
-and the row is not measured (design failures 41 and 47). The same samples
-stopped in the CI of 999da5b, which gave the same table. In both, the V_H
-tap leaves the squarer's input branch with only the V-to-I converter's
-offset, near zero, where ngspice finds no operating point; the settings that
-let them through stopped other samples (design failure 49), so the row waits
-on a converter with its offset cancelled.
+samples gave a THD from 0.187 % to 0.596 %, with a median of 0.299 %; 14 are
+under 0.3 % and 27 under 0.5 %, and the worst is sample 1. Samples 10 and 11
+stopped in the null search on a time step too small in the PTAT core, at the
+first and the last of its six points, so they gave no value and the row is
+not measured (design failures 41 and 47). The same samples stopped in the CI
+of 999da5b, which gave the same table. All but one of the stops whose point
+is known lie at V_H, where the squarer's input branch carries a few nA or
+none, but which samples stop does not follow that current, and every setting
+that let these two through stopped others (design failure 49).
 
 The detector's first decision after CAL rises is wrong at every corner,
 which the later decisions are not (design failures 33 and 37).
