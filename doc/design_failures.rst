@@ -603,7 +603,6 @@ leaves the bottom and top above 0.1 %; an offset-cancelled converter and
 comparators would be the next step. The THD under mismatch stays within its
 1 % row with these figures (0.187 % to 0.596 % over 28 samples, note 46).
 
-
 49. Operating points at the triangle bottom under mismatch
 ==========================================================
 
@@ -627,7 +626,8 @@ zero (30 samples at tt, signoff sim), 6 stopped in one setting or another,
 against 5 of the other 16. The cause is not found.
 
 Runs of the tran deck of single samples (ngspice on the signoff run decks,
-schematic) showed the following.
+or on the same decks with the typical models, schematic) showed the
+following.
 
 * KLU found no operating point for the transient in samples 10 and 11, and
   none in any sample or at tt once C_T was pulled off V_H, where the default

@@ -111,7 +111,7 @@ not measured (design failures 41 and 47). The same samples stopped in the CI
 of 999da5b, which gave the same table. All but one of the stops whose point
 is known lie at V_H, where the squarer's input branch carries a few nA or
 none, but which samples stop does not follow that current, and every setting
-that let these two through stopped others (design failure 49).
+that let one of them through stopped others (design failure 49).
 
 The detector's first decision after CAL rises is wrong at every corner,
 which the later decisions are not (design failures 33 and 37).
@@ -139,11 +139,11 @@ benches are those of 211a4c6, gave the same table and took 1212 s and 129.8
 CPU-minutes (129.1 user, 0.7 system), and the run of 4d890be, which changed
 only documents and the reasons of open items, gave the same values in 1491 s
 and 155.3 CPU-minutes (154.4 user, 0.8 system), so the same work has cost
-from 130 to 180 CPU-minutes from run to run. One tran bench at the slow corner, run
-alone afterwards (`signoff sim signoff/ducova.toml tran --corner slow
---samples 0`), took 155 CPU-seconds (154.4 user, 0.6 system) in 154 s. The
-33 tran runs, the three wake runs (about 14 minutes each) and the detector
-bench take most of the budget.
+from 130 to 180 CPU-minutes from run to run. One tran bench at the slow
+corner, run alone afterwards (`signoff sim signoff/ducova.toml tran --corner
+slow --samples 0`), took 155 CPU-seconds (154.4 user, 0.6 system) in 154 s.
+The 33 tran runs, the three wake runs (about 14 minutes each) and the
+detector bench take most of the budget.
 
 ## 3. Commands
 
