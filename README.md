@@ -138,8 +138,11 @@ user, 0.8 system). The run on a clean clone of 6689c9f, whose circuits and
 benches are those of 211a4c6, gave the same table and took 1212 s and 129.8
 CPU-minutes (129.1 user, 0.7 system), and the run of 4d890be, which changed
 only documents and the reasons of open items, gave the same values in 1491 s
-and 155.3 CPU-minutes (154.4 user, 0.8 system), so the same work has cost
-from 130 to 180 CPU-minutes from run to run. One tran bench at the slow
+and 155.3 CPU-minutes (154.4 user, 0.8 system). The run of 8804360, which
+again changed only documents, gave the same values in 1756 s and 182.7 CPU-
+minutes (181.8 user, 1.0 system), over the 180 CPU-minutes of the budget, so
+the same work has cost from 130 to 183 CPU-minutes from run to run and the
+CPU budget is not kept (open item ci_cpu_time). One tran bench at the slow
 corner, run alone afterwards (`signoff sim signoff/ducova.toml tran --corner
 slow --samples 0`), took 155 CPU-seconds (154.4 user, 0.6 system) in 154 s.
 The 33 tran runs, the three wake runs (about 14 minutes each) and the
