@@ -51,9 +51,11 @@ Vcoil    coil_ret 0 DC 1.65
 * circuit finds no operating point with it (design failure 35). Under
 * mismatch a few sweeps stop on a time step too small, and which ones
 * changes with every numerical setting tried (design failures 41 and 47).
-* points is first set in the const plot, so a sweep that makes no vector at
-* all also reads as 0 points, and the bench then stops before the transient,
-* so no code is read from a partial sweep.
+* A gmin of 5e-13 in place of the default 1e-12 let samples 9 and 24
+* through (design failure 51). points is first set in the const plot, so a
+* sweep that makes no vector at all also reads as 0 points, and the bench
+* then stops before the transient, so no code is read from a partial sweep.
+option gmin=5e-13
 let points = 0
 dc vtrim_step 0 5 1
 let held = i(vcoil)
@@ -80,7 +82,9 @@ echo "trim_code = $&code"
 * The transient starts from the operating point with C_T held at V_H and
 * releases it at 1 us. Starting from the held state excites no ringing of the
 * coil tank (11 MHz, Q of about 1100), so the first period after release is
-* already settled, and KLU cuts the cost of each time point by about a fifth.
+* already settled. KLU would cut the cost of each time point by about a
+* fifth, but finds no operating point for five of the mismatch samples, so
+* the default solver is kept (design failure 51).
 * With a 20 ns step limit the run stops with a time step too small in the
 * squarer's Q1a near the triangle bottom at the fast corner.
 * The first rising crossing of the coil current comes 3/4 period after the
@@ -91,7 +95,6 @@ alterparam trim_release = 1u
 alterparam hbt_selft = 1
 reset
 alter vtrim_run dc = 0
-option klu
 
 * tend is first set in the const plot, so a run that makes no vector reads
 * as stopped at 0 s, and the bench then writes no waveform.

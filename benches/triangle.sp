@@ -63,8 +63,8 @@ RRUNB  runb_s  runbh   1k
 VSUPO  vdda vdda_osc 0
 VSUPW  vdda vdda_win 0
 XOSC   vdda_osc 0 enh enbh readyh iun_tri iup_tri ct itri vh vl hold chg vbnc
-+      tix tix tih tih sel0h sel0bh selmh selmbh sel1h sel1bh runh runbh vm tri_osc
-XWIN   vdda_win 0 enh enbh clkh ct vh vl iup_tri hold chg vbnc vm wincomp
++      tix tix tih tih sel0h sel0bh selmh selmbh sel1h sel1bh runh runbh vm vbn tri_osc
+XWIN   vdda_win 0 enh enbh clkh ct vh vl vbn hold chg iup_tri vm wincomp
 
 * ------------------------------------------------------------------------------
 * Loads: clock level shifter and squarer

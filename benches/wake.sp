@@ -1,6 +1,6 @@
 * Ducova whole circuit: power-down, wake-up and power-down again
 * =============================================================================
-* wake.sp : wake-up time, VALID time and V_CE through the transitions
+* wake.sp : wake-up, VALID and the running figures after the calibration
 * =============================================================================
 .include ../circuits/ducova.spice
 .include ../circuits/wake_seq_cosim.spice
@@ -41,7 +41,8 @@ set wr_vecnames
 set xtrtol=7
 option klu
 tran 1n 74u 0 5n
-wrdata wake.txt i(vcoil) v(valid) v(en)
+let pwr = v(vdda) * (-i(vdda)) + v(vddd) * (-i(vddd))
+wrdata wake.txt i(vcoil) pwr v(valid) v(en) v(vce_max)
 
 * code left by the calibration, read just before EN falls
 let cal_code = 0

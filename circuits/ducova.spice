@@ -23,8 +23,8 @@ xbias        VDDA VSS ENH ENBH READYH IUN_TRI IUP_TRI IUP_SQ IZN_EXP
 * triangle
 xtri         VDDA VSS ENH ENBH READYH IUN_TRI IUP_TRI CT ITRI VH VL HOLD
 +            CHG VBNC VTI_LOOP VTI_LOOP HOLD_LOOP HOLD_LOOP
-+            SEL0H SEL0BH SELMH SELMBH SEL1H SEL1BH RUNH RUNBH VM         tri_osc
-xcomp        VDDA VSS ENH ENBH CLKH CT VH VL IUP_TRI HOLD CHG VBNC VM    wincomp
++            SEL0H SEL0BH SELMH SELMBH SEL1H SEL1BH RUNH RUNBH VM VBN_TRI tri_osc
+xcomp        VDDA VSS ENH ENBH CLKH CT VH VL VBN_TRI HOLD CHG IUP_TRI VM wincomp
 
 * shaper
 xsquare      VDDA VSS ENH ENBH IUP_SQ ITRI ISQ1 ISQ2 SQBUF SQBUF         squarer

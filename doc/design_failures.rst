@@ -659,3 +659,72 @@ following.
 
 No setting gives all 30 samples, and the tran bench keeps its setting,
 which gives 28 of 30.
+
+50. Shape balance moving with temperature
+=========================================
+
+The held-shape null of the tran bench's search moved with temperature by
+about 0.07 LSB per kelvin: from 63.4 at -40 C to 58.5 at 27 C and 55.3 at
+85 C with typical transistors, from 65.0 to 55.3 at ss and 3.0 V, and from
+62.2 to 53.3 at ff and 3.6 V. The code is found once, at the rise of EN, so
+a part that woke cold and ran hot left the null by 8 to 10 LSB. With the
+code of 27 C held and the circuit run at 85 C, the THD was 1.06 % at tt,
+and with the code of -40 C run at 85 C it was 2.01 % at ff (ngspice on a
+deck with the steps of the drift bench and the netlists of revision
+0462bc3, schematic).
+
+The currents at the three held taps (tt, code 58, the taps stepped in a
+transient, schematic) showed two ratios that should have been flat:
+
+* The triangle amplitude against I_U, 1.975 at -40 C, 2.019 at 27 C and
+  2.047 at 85 C. The wincomp ladder sink MNL copied the reference diode MNR
+  of tri_osc, but its cascode held its drain at 0.24 V to 0.33 V against
+  the 0.63 V to 0.70 V of the diode, and its ratio moved from 0.940 to
+  0.974 over the range. Through I_p squared this moved E_p and c by 7 %
+  together, worth about -12.8 LSB of null.
+* I_a against I_E, 0.0676 at -40 C and 0.0645 at 85 C. The vgmirror
+  reference diode MP1 was 40 um by 4 um, and the fixed part and the DAC are
+  fingers of 1 um by 20 um, so the copy ratio followed the difference of
+  their thresholds, worth about +6.3 LSB.
+
+The rest (squarer I_B and vgmirror I_b against I_U, R_A against R_1) adds
+up to about -1.5 LSB. The triangle reference in tri_osc is now two stacked
+diodes of the same size, MNX on MNR, and the ladder sink's cascode gate
+takes the top of the stack, so MNL and MNR see the same V_DS at every
+temperature. The ladder current then rose by 4 %, and the ladder units were
+shortened from 71.51 um to 68.74 um, which puts the window, the frequency and
+E_p at 27 C back where they were. MP1 of vgmirror is now 194 fingers of the
+DAC unit. With both, the triangle amplitude against I_U stays at 2.019 and
+I_a against I_E at 0.0656 within 0.2 % from -40 C to 85 C, and the null
+moves from 59.5 to 58.3 at tt, 59.8 to 58.5 at ss and 59.7 to 57.4 at ff.
+
+The drift bench (signoff sim, schematic) then gave, for the code found at
+one end of the range and the circuit run at the other, 0.646 % (-40 C to
+85 C) and 0.409 % (85 C to -40 C) at tt, 0.542 % and 0.706 % at ff, and
+0.407 % from 85 C to -40 C at ss. From -40 C to 85 C at ss and 3.0 V it
+gave 2.18 %, with 0.87 % of quadrature second harmonic: at 85 C and 3.0 V
+the V-to-I converter runs out of gate drive near V_L and the triangle
+current clips at its peak, whatever the code. That row stays open until the
+converter keeps its drive there.
+
+The tran bench's in-phase second harmonic at slow went from -0.126 % to
+-0.190 %, past its goal of 0.15 %, although the running shape now differs
+less from the held shape. The held null at slow moved from 65.03 to 59.77,
+and the SAR keeps the last code below it, so 0.77 LSB is left where 0.03
+LSB was (one LSB is about 0.19 % of in-phase second harmonic).
+
+51. Tran bench operating points after the stacked reference
+===========================================================
+
+With the stacked triangle reference of note 50, the tran bench at tt gave no
+value for 6 of its 30 mismatch samples (signoff sim, schematic). KLU found
+no operating point for the transient of samples 9, 10, 17, 19 and 23, and
+sample 24's null search stopped at its second point. A second try in the
+deck with the other setting does not help, because signoff voids a run on
+any ngspice error, the first try's included. Run alone (ngspice on the decks
+of these samples, schematic), the default solver let samples 9, 10, 17, 19
+and 23 through. With the default solver, sample 24's search stopped at gmin
+= 1e-12 and ran at 5e-13 and 2e-13, while sample 9's search stopped at 1e-13
+and ran at 5e-13 and 2e-13. The tran bench now runs with the default solver
+and gmin = 5e-13, which costs about a fifth more time for each transient
+point.

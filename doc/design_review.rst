@@ -167,6 +167,12 @@ at a corner) or minor.
      - The V_M tap has its own budget (0.03 % sigma) and is built from
        several wide rppd instances in common centroid.
      - triangle bench figure of the V_M tap under mismatch, shapedet bench
+   * - R19
+     - A code found at -40 C left THD at 2 % at 85 C, because the ladder
+       sink and the I_a reference diode did not track I_U and I_Z.
+     - serious
+     - Stacked triangle reference, I_a diode of DAC unit fingers.
+     - ``thd_drift``, ``thd_drift_slow`` (open)
 
 The benches and rows in the last column ran in the clean-clone runs of
 `.ci/run` named in the README, section 2, on the schematic. The triangle

@@ -5,18 +5,24 @@
 """Usage: wakeup.py FILE [--settle PERCENT]
 
 FILE is a wrdata record (wr_singlescale, wr_vecnames) of time, coil current in A,
-VALID in V and EN in V. A whole period runs from any crossing of the midpoint to
-the next crossing in the same direction, so periods start at rising and at
-falling crossings, and its amplitude is (max - min) / 2; a held level has no
-crossings, so it never counts as settled. The final amplitude is the mean of
-the last two whole periods before EN falls again. The crossing level is the midpoint of the last quarter of the
-time EN is high.
+supply power in W, VALID in V, EN in V and the largest npn13G2 V_CE in V. For
+the settling, a whole period runs from any crossing of the midpoint to the next
+crossing in the same direction, so periods start at rising and at falling
+crossings, and its amplitude is (max - min) / 2; a held level has no crossings,
+so it never counts as settled. The final amplitude is the mean of the last two
+whole periods before EN falls again. The crossing level is the midpoint of the
+last quarter of the time EN is high.
+
+The running figures (THD, frequency, amplitude, power) come from thd.py over
+every whole period between the rise of VALID and the fall of EN, cut at rising
+crossings, and the running V_CE is the largest over the same span.
 """
 import argparse
 import sys
 
 import numpy as np
 
+import thd
 from waveform import MeasureError, fail, half_swing, load, report, rising
 
 
@@ -26,7 +32,24 @@ def edge(time, signal, level, after, falling=False):
     return found[0] if len(found) else None
 
 
-def measure(time, current, valid, enable, settle):
+def running(time, current, power, vce, start, end):
+    """Running figures over the whole periods between start and end."""
+    span = (time >= start) & (time <= end)
+    if np.count_nonzero(span) < 10:
+        raise MeasureError("too few samples between VALID and EN falling")
+    keep = time <= end
+    level = (current[span].max() + current[span].min()) / 2
+    edges = rising(time[keep], current[keep], level)
+    periods = int(np.count_nonzero(edges >= start)) - 1
+    if periods < 1:
+        raise MeasureError("no whole period between VALID and EN falling")
+    figures = thd.measure(time[keep], current[keep], power[keep], start, periods)
+    figures["running_periods"] = periods
+    figures["vce_running_v"] = float(vce[span].max())
+    return figures
+
+
+def measure(time, current, power, valid, enable, vce, settle):
     logic = enable.max() / 2
     if logic <= 0:
         raise MeasureError("EN never rises")
@@ -65,6 +88,7 @@ def measure(time, current, valid, enable, settle):
         "valid_margin_us": (rose - settled) * 1e6,
         "final_amp_ua": final * 1e6,
     }
+    figures.update(running(time, current, power, vce, rose, end))
     if disabled is not None:
         cleared = edge(time, valid, logic, disabled, falling=True)
         if cleared is None:
@@ -79,8 +103,8 @@ def main(argv):
     parser.add_argument("--settle", type=float, default=1.0)
     args = parser.parse_args(argv)
     try:
-        time, current, valid, enable = load(args.file, 4)
-        figures = measure(time, current, valid, enable, args.settle)
+        time, current, power, valid, enable, vce = load(args.file, 6)
+        figures = measure(time, current, power, valid, enable, vce, args.settle)
     except MeasureError as error:
         fail(str(error))
     report(figures)

@@ -217,14 +217,14 @@ C {lab_pin.sym} 2300 570 0 1 {name=l113 lab=REPM}
 C {lab_pin.sym} 2260 600 0 0 {name=l114 lab=REPM}
 C {lab_pin.sym} 2300 630 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 2300 600 0 1 {name=l116 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2540 600 0 0 {name=MP1 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 2540 600 0 0 {name=MP1 l=20u w=194u ng=194 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=13.6p ad=13.6p ps=80.68u pd=80.68u}
+as=37.16p ad=36.86p ps=270.32u pd=267.72u}
 C {lab_pin.sym} 2560 630 0 1 {name=l117 lab=IZN_VG}
 C {lab_pin.sym} 2520 600 0 0 {name=l118 lab=IZN_VG}
 C {lab_pin.sym} 2560 570 0 1 {name=l119 lab=VDDA}
 C {lab_pin.sym} 2560 600 0 1 {name=l120 lab=VDDA}
-T {PMOS reference diode, 10 uA, gate line of the DAC} 2520 645 0 0 0.2 0.2 {}
+T {PMOS reference diode, 10 uA, 194 fingers of the DAC unit so I_a / I_Z holds over temperature} 2520 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 800 0 0 {name=MN5 l=4u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.8p ad=6.8p ps=40.68u pd=40.68u}

@@ -5,51 +5,51 @@ V {}
 S {}
 E {}
 T {wincomp: followers into complementary two-stage window comparators, interleaved rppd ladder fed by I_U, NOR SR latch} 0 -400 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RWA1 w=3u l=71.51u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RWA1 w=3u l=68.74u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=VH}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=WA1}
-T {R_w / 12 = 6.2 kohm, V_M within 0.02 % sigma} 40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RWB1 w=3u l=71.51u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R_w / 12 = 5.96 kohm, V_M within 0.02 % sigma} 40 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RWB1 w=3u l=68.74u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l3 lab=VM}
 C {lab_pin.sym} 400 30 0 0 {name=l4 lab=WB1}
 T {R_w unit, half B} 440 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RWB2 w=3u l=71.51u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RWB2 w=3u l=68.74u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l5 lab=WB1}
 C {lab_pin.sym} 800 30 0 0 {name=l6 lab=WB2}
 T {R_w unit, half B} 840 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RWA2 w=3u l=71.51u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RWA2 w=3u l=68.74u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l7 lab=WA1}
 C {lab_pin.sym} 1200 30 0 0 {name=l8 lab=WA2}
 T {R_w unit, half A} 1240 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=RWA3 w=3u l=71.51u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=RWA3 w=3u l=68.74u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=l9 lab=WA2}
 C {lab_pin.sym} 1600 30 0 0 {name=l10 lab=WA3}
 T {R_w unit, half A} 1640 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=RWB3 w=3u l=71.51u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=RWB3 w=3u l=68.74u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -30 0 0 {name=l11 lab=WB2}
 C {lab_pin.sym} 2000 30 0 0 {name=l12 lab=WB3}
 T {R_w unit, half B} 2040 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=RWB4 w=3u l=71.51u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=RWB4 w=3u l=68.74u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 -30 0 0 {name=l13 lab=WB3}
 C {lab_pin.sym} 2400 30 0 0 {name=l14 lab=WB4}
 T {R_w unit, half B} 2440 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RWA4 w=3u l=71.51u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RWA4 w=3u l=68.74u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 0 {name=l15 lab=WA3}
 C {lab_pin.sym} 0 330 0 0 {name=l16 lab=WA4}
 T {R_w unit, half A} 40 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=RWA5 w=3u l=71.51u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=RWA5 w=3u l=68.74u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 270 0 0 {name=l17 lab=WA4}
 C {lab_pin.sym} 400 330 0 0 {name=l18 lab=WA5}
 T {R_w unit, half A} 440 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=RWB5 w=3u l=71.51u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=RWB5 w=3u l=68.74u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 270 0 0 {name=l19 lab=WB4}
 C {lab_pin.sym} 800 330 0 0 {name=l20 lab=WB5}
 T {R_w unit, half B} 840 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=RWB6 w=3u l=71.51u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=RWB6 w=3u l=68.74u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 270 0 0 {name=l21 lab=WB5}
 C {lab_pin.sym} 1200 330 0 0 {name=l22 lab=VL}
 T {R_w unit, half B} 1240 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 300 0 0 {name=RWA6 w=3u l=71.51u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 300 0 0 {name=RWA6 w=3u l=68.74u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 270 0 0 {name=l23 lab=WA5}
 C {lab_pin.sym} 1600 330 0 0 {name=l24 lab=VM}
 T {R_w unit, half A} 1640 350 0 0 0.2 0.2 {}
@@ -57,10 +57,10 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2000 300 0 0 {name=MNLC l=2u w=4u ng=1 m=10 model
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 2020 270 0 1 {name=l25 lab=VL}
-C {lab_pin.sym} 1980 300 0 0 {name=l26 lab=VBNC}
+C {lab_pin.sym} 1980 300 0 0 {name=l26 lab=VBNL}
 C {lab_pin.sym} 2020 330 0 1 {name=l27 lab=NL1}
 C {lab_pin.sym} 2020 300 0 1 {name=l28 lab=VSS}
-T {cascode, holds the I_U copy} 2040 350 0 0 0.2 0.2 {}
+T {cascode, gate at the top of the stacked reference so MNL sees the V_DS of MNR} 2040 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 300 0 0 {name=CVL model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 270 0 0 {name=l29 lab=VL}
 C {lab_pin.sym} 2400 330 0 0 {name=l30 lab=VSS}
@@ -594,5 +594,5 @@ C {iopin.sym} -400 -20 0 0 {name=p8 lab=VL}
 C {ipin.sym} -400 20 0 0 {name=p9 lab=VBN}
 C {ipin.sym} -400 60 0 0 {name=p10 lab=HOLD}
 C {opin.sym} -400 100 0 0 {name=p11 lab=CHG}
-C {ipin.sym} -400 140 0 0 {name=p12 lab=VBNC}
+C {ipin.sym} -400 140 0 0 {name=p12 lab=VBNL}
 C {opin.sym} -400 180 0 0 {name=p13 lab=VM}

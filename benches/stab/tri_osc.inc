@@ -21,8 +21,8 @@ Btri05_tix_up tri05_tix_vdda tri05_tix_iup I = 10u * (temper + 273.15) / 300.15
 Rtri05_tix_up   tri05_tix_vdda tri05_tix_iup 10meg
 Btri05_tix_sq tri05_tix_vdda tri05_tix_iupsq I = 10u * (temper + 273.15) / 300.15
 Rtri05_tix_sq   tri05_tix_vdda tri05_tix_iupsq 10meg
-Xtri05_tix_osc  tri05_tix_vdda 0 tri05_tix_en tri05_tix_enb tri05_tix_en tri05_tix_iun tri05_tix_iup tri05_tix_ct tri05_tix_itri tri05_tix_vh tri05_tix_vl tri05_tix_hold tri05_tix_chg tri05_tix_vbnc tri05_tix_tix_o tri05_tix_tix_i tri05_tix_tih tri05_tix_tih 0 tri05_tix_vdda 0 tri05_tix_vdda 0 tri05_tix_vdda tri05_tix_en tri05_tix_enb tri05_tix_vm tri_osc
-Xtri05_tix_win  tri05_tix_vdda 0 tri05_tix_en tri05_tix_enb tri05_tix_clkh tri05_tix_ct tri05_tix_vh tri05_tix_vl tri05_tix_iup tri05_tix_hold tri05_tix_chg_free tri05_tix_vbnc tri05_tix_vm wincomp
+Xtri05_tix_osc  tri05_tix_vdda 0 tri05_tix_en tri05_tix_enb tri05_tix_en tri05_tix_iun tri05_tix_iup tri05_tix_ct tri05_tix_itri tri05_tix_vh tri05_tix_vl tri05_tix_hold tri05_tix_chg tri05_tix_vbnc tri05_tix_tix_o tri05_tix_tix_i tri05_tix_tih tri05_tix_tih 0 tri05_tix_vdda 0 tri05_tix_vdda 0 tri05_tix_vdda tri05_tix_en tri05_tix_enb tri05_tix_vm tri05_tix_vbn tri_osc
+Xtri05_tix_win  tri05_tix_vdda 0 tri05_tix_en tri05_tix_enb tri05_tix_clkh tri05_tix_ct tri05_tix_vh tri05_tix_vl tri05_tix_vbn tri05_tix_hold tri05_tix_chg_free tri05_tix_iup tri05_tix_vm wincomp
 Xtri05_tix_sq   tri05_tix_vdda 0 tri05_tix_en tri05_tix_enb tri05_tix_iupsq tri05_tix_itri tri05_tix_isq1 tri05_tix_isq2 tri05_tix_sqbuf tri05_tix_sqbuf squarer
 Rtri05_tix_sq1  tri05_tix_isq1 tri05_tix_sqret 1k
 Rtri05_tix_sq2  tri05_tix_isq2 tri05_tix_sqret 1k
@@ -54,8 +54,8 @@ Btri05_tih_up tri05_tih_vdda tri05_tih_iup I = 10u * (temper + 273.15) / 300.15
 Rtri05_tih_up   tri05_tih_vdda tri05_tih_iup 10meg
 Btri05_tih_sq tri05_tih_vdda tri05_tih_iupsq I = 10u * (temper + 273.15) / 300.15
 Rtri05_tih_sq   tri05_tih_vdda tri05_tih_iupsq 10meg
-Xtri05_tih_osc  tri05_tih_vdda 0 tri05_tih_en tri05_tih_enb tri05_tih_en tri05_tih_iun tri05_tih_iup tri05_tih_ct tri05_tih_itri tri05_tih_vh tri05_tih_vl tri05_tih_hold tri05_tih_chg tri05_tih_vbnc tri05_tih_tix tri05_tih_tix tri05_tih_tih_o tri05_tih_tih_i 0 tri05_tih_vdda 0 tri05_tih_vdda 0 tri05_tih_vdda tri05_tih_en tri05_tih_enb tri05_tih_vm tri_osc
-Xtri05_tih_win  tri05_tih_vdda 0 tri05_tih_en tri05_tih_enb tri05_tih_clkh tri05_tih_ct tri05_tih_vh tri05_tih_vl tri05_tih_iup tri05_tih_hold tri05_tih_chg_free tri05_tih_vbnc tri05_tih_vm wincomp
+Xtri05_tih_osc  tri05_tih_vdda 0 tri05_tih_en tri05_tih_enb tri05_tih_en tri05_tih_iun tri05_tih_iup tri05_tih_ct tri05_tih_itri tri05_tih_vh tri05_tih_vl tri05_tih_hold tri05_tih_chg tri05_tih_vbnc tri05_tih_tix tri05_tih_tix tri05_tih_tih_o tri05_tih_tih_i 0 tri05_tih_vdda 0 tri05_tih_vdda 0 tri05_tih_vdda tri05_tih_en tri05_tih_enb tri05_tih_vm tri05_tih_vbn tri_osc
+Xtri05_tih_win  tri05_tih_vdda 0 tri05_tih_en tri05_tih_enb tri05_tih_clkh tri05_tih_ct tri05_tih_vh tri05_tih_vl tri05_tih_vbn tri05_tih_hold tri05_tih_chg_free tri05_tih_iup tri05_tih_vm wincomp
 Xtri05_tih_sq   tri05_tih_vdda 0 tri05_tih_en tri05_tih_enb tri05_tih_iupsq tri05_tih_itri tri05_tih_isq1 tri05_tih_isq2 tri05_tih_sqbuf tri05_tih_sqbuf squarer
 Rtri05_tih_sq1  tri05_tih_isq1 tri05_tih_sqret 1k
 Rtri05_tih_sq2  tri05_tih_isq2 tri05_tih_sqret 1k
@@ -87,8 +87,8 @@ Btri50_tix_up tri50_tix_vdda tri50_tix_iup I = 10u * (temper + 273.15) / 300.15
 Rtri50_tix_up   tri50_tix_vdda tri50_tix_iup 10meg
 Btri50_tix_sq tri50_tix_vdda tri50_tix_iupsq I = 10u * (temper + 273.15) / 300.15
 Rtri50_tix_sq   tri50_tix_vdda tri50_tix_iupsq 10meg
-Xtri50_tix_osc  tri50_tix_vdda 0 tri50_tix_en tri50_tix_enb tri50_tix_en tri50_tix_iun tri50_tix_iup tri50_tix_ct tri50_tix_itri tri50_tix_vh tri50_tix_vl tri50_tix_hold tri50_tix_chg tri50_tix_vbnc tri50_tix_tix_o tri50_tix_tix_i tri50_tix_tih tri50_tix_tih 0 tri50_tix_vdda 0 tri50_tix_vdda 0 tri50_tix_vdda tri50_tix_en tri50_tix_enb tri50_tix_vm tri_osc
-Xtri50_tix_win  tri50_tix_vdda 0 tri50_tix_en tri50_tix_enb tri50_tix_clkh tri50_tix_ct tri50_tix_vh tri50_tix_vl tri50_tix_iup tri50_tix_hold tri50_tix_chg_free tri50_tix_vbnc tri50_tix_vm wincomp
+Xtri50_tix_osc  tri50_tix_vdda 0 tri50_tix_en tri50_tix_enb tri50_tix_en tri50_tix_iun tri50_tix_iup tri50_tix_ct tri50_tix_itri tri50_tix_vh tri50_tix_vl tri50_tix_hold tri50_tix_chg tri50_tix_vbnc tri50_tix_tix_o tri50_tix_tix_i tri50_tix_tih tri50_tix_tih 0 tri50_tix_vdda 0 tri50_tix_vdda 0 tri50_tix_vdda tri50_tix_en tri50_tix_enb tri50_tix_vm tri50_tix_vbn tri_osc
+Xtri50_tix_win  tri50_tix_vdda 0 tri50_tix_en tri50_tix_enb tri50_tix_clkh tri50_tix_ct tri50_tix_vh tri50_tix_vl tri50_tix_vbn tri50_tix_hold tri50_tix_chg_free tri50_tix_iup tri50_tix_vm wincomp
 Xtri50_tix_sq   tri50_tix_vdda 0 tri50_tix_en tri50_tix_enb tri50_tix_iupsq tri50_tix_itri tri50_tix_isq1 tri50_tix_isq2 tri50_tix_sqbuf tri50_tix_sqbuf squarer
 Rtri50_tix_sq1  tri50_tix_isq1 tri50_tix_sqret 1k
 Rtri50_tix_sq2  tri50_tix_isq2 tri50_tix_sqret 1k
@@ -120,8 +120,8 @@ Btri50_tih_up tri50_tih_vdda tri50_tih_iup I = 10u * (temper + 273.15) / 300.15
 Rtri50_tih_up   tri50_tih_vdda tri50_tih_iup 10meg
 Btri50_tih_sq tri50_tih_vdda tri50_tih_iupsq I = 10u * (temper + 273.15) / 300.15
 Rtri50_tih_sq   tri50_tih_vdda tri50_tih_iupsq 10meg
-Xtri50_tih_osc  tri50_tih_vdda 0 tri50_tih_en tri50_tih_enb tri50_tih_en tri50_tih_iun tri50_tih_iup tri50_tih_ct tri50_tih_itri tri50_tih_vh tri50_tih_vl tri50_tih_hold tri50_tih_chg tri50_tih_vbnc tri50_tih_tix tri50_tih_tix tri50_tih_tih_o tri50_tih_tih_i 0 tri50_tih_vdda 0 tri50_tih_vdda 0 tri50_tih_vdda tri50_tih_en tri50_tih_enb tri50_tih_vm tri_osc
-Xtri50_tih_win  tri50_tih_vdda 0 tri50_tih_en tri50_tih_enb tri50_tih_clkh tri50_tih_ct tri50_tih_vh tri50_tih_vl tri50_tih_iup tri50_tih_hold tri50_tih_chg_free tri50_tih_vbnc tri50_tih_vm wincomp
+Xtri50_tih_osc  tri50_tih_vdda 0 tri50_tih_en tri50_tih_enb tri50_tih_en tri50_tih_iun tri50_tih_iup tri50_tih_ct tri50_tih_itri tri50_tih_vh tri50_tih_vl tri50_tih_hold tri50_tih_chg tri50_tih_vbnc tri50_tih_tix tri50_tih_tix tri50_tih_tih_o tri50_tih_tih_i 0 tri50_tih_vdda 0 tri50_tih_vdda 0 tri50_tih_vdda tri50_tih_en tri50_tih_enb tri50_tih_vm tri50_tih_vbn tri_osc
+Xtri50_tih_win  tri50_tih_vdda 0 tri50_tih_en tri50_tih_enb tri50_tih_clkh tri50_tih_ct tri50_tih_vh tri50_tih_vl tri50_tih_vbn tri50_tih_hold tri50_tih_chg_free tri50_tih_iup tri50_tih_vm wincomp
 Xtri50_tih_sq   tri50_tih_vdda 0 tri50_tih_en tri50_tih_enb tri50_tih_iupsq tri50_tih_itri tri50_tih_isq1 tri50_tih_isq2 tri50_tih_sqbuf tri50_tih_sqbuf squarer
 Rtri50_tih_sq1  tri50_tih_isq1 tri50_tih_sqret 1k
 Rtri50_tih_sq2  tri50_tih_isq2 tri50_tih_sqret 1k
@@ -153,8 +153,8 @@ Btri100_tix_up tri100_tix_vdda tri100_tix_iup I = 10u * (temper + 273.15) / 300.
 Rtri100_tix_up   tri100_tix_vdda tri100_tix_iup 10meg
 Btri100_tix_sq tri100_tix_vdda tri100_tix_iupsq I = 10u * (temper + 273.15) / 300.15
 Rtri100_tix_sq   tri100_tix_vdda tri100_tix_iupsq 10meg
-Xtri100_tix_osc  tri100_tix_vdda 0 tri100_tix_en tri100_tix_enb tri100_tix_en tri100_tix_iun tri100_tix_iup tri100_tix_ct tri100_tix_itri tri100_tix_vh tri100_tix_vl tri100_tix_hold tri100_tix_chg tri100_tix_vbnc tri100_tix_tix_o tri100_tix_tix_i tri100_tix_tih tri100_tix_tih 0 tri100_tix_vdda 0 tri100_tix_vdda 0 tri100_tix_vdda tri100_tix_en tri100_tix_enb tri100_tix_vm tri_osc
-Xtri100_tix_win  tri100_tix_vdda 0 tri100_tix_en tri100_tix_enb tri100_tix_clkh tri100_tix_ct tri100_tix_vh tri100_tix_vl tri100_tix_iup tri100_tix_hold tri100_tix_chg_free tri100_tix_vbnc tri100_tix_vm wincomp
+Xtri100_tix_osc  tri100_tix_vdda 0 tri100_tix_en tri100_tix_enb tri100_tix_en tri100_tix_iun tri100_tix_iup tri100_tix_ct tri100_tix_itri tri100_tix_vh tri100_tix_vl tri100_tix_hold tri100_tix_chg tri100_tix_vbnc tri100_tix_tix_o tri100_tix_tix_i tri100_tix_tih tri100_tix_tih 0 tri100_tix_vdda 0 tri100_tix_vdda 0 tri100_tix_vdda tri100_tix_en tri100_tix_enb tri100_tix_vm tri100_tix_vbn tri_osc
+Xtri100_tix_win  tri100_tix_vdda 0 tri100_tix_en tri100_tix_enb tri100_tix_clkh tri100_tix_ct tri100_tix_vh tri100_tix_vl tri100_tix_vbn tri100_tix_hold tri100_tix_chg_free tri100_tix_iup tri100_tix_vm wincomp
 Xtri100_tix_sq   tri100_tix_vdda 0 tri100_tix_en tri100_tix_enb tri100_tix_iupsq tri100_tix_itri tri100_tix_isq1 tri100_tix_isq2 tri100_tix_sqbuf tri100_tix_sqbuf squarer
 Rtri100_tix_sq1  tri100_tix_isq1 tri100_tix_sqret 1k
 Rtri100_tix_sq2  tri100_tix_isq2 tri100_tix_sqret 1k
@@ -186,8 +186,8 @@ Btri100_tih_up tri100_tih_vdda tri100_tih_iup I = 10u * (temper + 273.15) / 300.
 Rtri100_tih_up   tri100_tih_vdda tri100_tih_iup 10meg
 Btri100_tih_sq tri100_tih_vdda tri100_tih_iupsq I = 10u * (temper + 273.15) / 300.15
 Rtri100_tih_sq   tri100_tih_vdda tri100_tih_iupsq 10meg
-Xtri100_tih_osc  tri100_tih_vdda 0 tri100_tih_en tri100_tih_enb tri100_tih_en tri100_tih_iun tri100_tih_iup tri100_tih_ct tri100_tih_itri tri100_tih_vh tri100_tih_vl tri100_tih_hold tri100_tih_chg tri100_tih_vbnc tri100_tih_tix tri100_tih_tix tri100_tih_tih_o tri100_tih_tih_i 0 tri100_tih_vdda 0 tri100_tih_vdda 0 tri100_tih_vdda tri100_tih_en tri100_tih_enb tri100_tih_vm tri_osc
-Xtri100_tih_win  tri100_tih_vdda 0 tri100_tih_en tri100_tih_enb tri100_tih_clkh tri100_tih_ct tri100_tih_vh tri100_tih_vl tri100_tih_iup tri100_tih_hold tri100_tih_chg_free tri100_tih_vbnc tri100_tih_vm wincomp
+Xtri100_tih_osc  tri100_tih_vdda 0 tri100_tih_en tri100_tih_enb tri100_tih_en tri100_tih_iun tri100_tih_iup tri100_tih_ct tri100_tih_itri tri100_tih_vh tri100_tih_vl tri100_tih_hold tri100_tih_chg tri100_tih_vbnc tri100_tih_tix tri100_tih_tix tri100_tih_tih_o tri100_tih_tih_i 0 tri100_tih_vdda 0 tri100_tih_vdda 0 tri100_tih_vdda tri100_tih_en tri100_tih_enb tri100_tih_vm tri100_tih_vbn tri_osc
+Xtri100_tih_win  tri100_tih_vdda 0 tri100_tih_en tri100_tih_enb tri100_tih_clkh tri100_tih_ct tri100_tih_vh tri100_tih_vl tri100_tih_vbn tri100_tih_hold tri100_tih_chg_free tri100_tih_iup tri100_tih_vm wincomp
 Xtri100_tih_sq   tri100_tih_vdda 0 tri100_tih_en tri100_tih_enb tri100_tih_iupsq tri100_tih_itri tri100_tih_isq1 tri100_tih_isq2 tri100_tih_sqbuf tri100_tih_sqbuf squarer
 Rtri100_tih_sq1  tri100_tih_isq1 tri100_tih_sqret 1k
 Rtri100_tih_sq2  tri100_tih_isq2 tri100_tih_sqret 1k
