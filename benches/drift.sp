@@ -75,7 +75,8 @@ echo "run_temp = $&run_temp"
 * Running circuit at the other temperature, code held
 * ------------------------------------------------------------------------------
 * As in the tran bench, from the held operating point with one whole
-* period.
+* period and the default solver. KLU found no operating point for this
+* transient at -40 C with slow transistors.
 alterparam trim_code = $&code
 alterparam trim_search = 0
 alterparam trim_release = 1u
@@ -83,7 +84,6 @@ alterparam hbt_selft = 1
 reset
 option temp = $&run_temp
 alter vtrim_run dc = 0
-option klu
 
 * tend is first set in the const plot, as in the tran bench
 setplot const

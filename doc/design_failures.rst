@@ -726,5 +726,8 @@ of these samples, schematic), the default solver let samples 9, 10, 17, 19
 and 23 through. With the default solver, sample 24's search stopped at gmin
 = 1e-12 and ran at 5e-13 and 2e-13, while sample 9's search stopped at 1e-13
 and ran at 5e-13 and 2e-13. The tran bench now runs with the default solver
-and gmin = 5e-13, which costs about a fifth more time for each transient
-point.
+and gmin = 5e-13. In the clean-clone CI of revision 0abe89f it read 27 of
+30 samples, from 0.159 % to 0.638 %: samples 1 and 2 stopped in the null
+search and sample 25 found no operating point for the transient, none of
+which had stopped before. The 33 tran runs took 122 CPU-minutes there,
+against about 85 with KLU.
