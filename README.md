@@ -55,63 +55,78 @@ The top-level ports are listed below.
 
 The shape calibration runs at every wake-up. The wake bench runs it in the
 circuit (detector, timer, level shifters and the sequencer RTL through
-d_cosim). The tran bench runs 33 times in CI, which the in-circuit
-calibration does not fit, so it finds the held-shape null of e on operating
-points through a sequencer stand-in (benches/trim/wake_seq_held.inc), which
-replaces the detector and SAR by an ideal decision, and then runs the circuit
-at that code from its held operating point (doc/design_failures.rst, notes 34,
-35, 38 and 39).
+d_cosim), and the running rows (THD, frequency, amplitude, supply power and
+running V_CE) are taken over the whole periods between the rise of VALID and
+the fall of EN, after that calibration. The tran bench carries the mismatch
+samples. It runs 33 times in CI, which the in-circuit calibration does not
+fit, so it finds the held-shape null of e on operating points through a
+sequencer stand-in (benches/trim/wake_seq_held.inc), which replaces the
+detector and SAR by an ideal decision, and then runs the circuit at that code
+from its held operating point (doc/design_failures.rst, notes 34, 35, 38 and
+39). The drift bench finds the same null at -40 C or at 85 C and runs the
+circuit at the other end of the range with that code, as in a part that
+wakes up cold and then warms up, or the reverse.
 
 The table below is the specification table (spec/table.md) of the run that
-`.ci/run` made on a clean clone of revision 211a4c6, on the schematic, with
+`.ci/run` made on a clean clone of revision f3d7b5f, on the schematic, with
 every block as transistors, junction areas and estimated wire loads. No
 block is drawn yet, so no figure comes from an extracted layout.
 
 | row | limit | worst | unit | at | range | status |
 |-----|-------|-------|------|----|-------|--------|
-| THD, every corner | at most 1 | 0.333 | % | slow | 0.163 to 0.333 | met |
-| THD under mismatch, 30 samples | at most 1 | 0.596 | % | tt | 0.187 to 0.596 over 28 samples, median 0.299 | not measured, 2 samples gave no value |
-| THD stretch, typical | at most 0.3 | 0.163 | % | tt | | met (stretch) |
-| SNR, 1 kHz to 100 kHz, .noise estimate | at least 66 | 57.4 | dB | slow | 57.4 to 63.1 | missed |
-| frequency | 75 to 125 | 84.0 | kHz | slow | 84.0 to 114.7 | met |
-| amplitude, typical | 90 to 110 | 100.7 | uA | tt | | met |
-| amplitude, every corner | 65 to 140 | 81.8 | uA | slow | 81.8 to 120.4 | met |
-| wake-up to within 1 % | at most 50 | 27.9 | us | slow | 16.6 to 27.9 | met |
-| enable to VALID | at most 60 | 30.7 | us | slow | 18.7 to 30.7 | met |
-| VALID after settling | at least 0 | 2.11 | us | fast | 2.11 to 2.86 | met |
+| THD after the circuit's own calibration, tt, slow and fast | at most 1 | 0.551 | % | tt | 0.185 to 0.551 | met at the three corners, fails at 85 C and 3.0 V with slow and with fast transistors |
+| THD with the code of the other end of -40 C to 85 C, tt and fast | at most 1 | 0.706 | % | fast, 85 C to -40 C | 0.409 to 0.706 | met |
+| THD with the code of the other end of -40 C to 85 C, slow | at most 1 | 2.18 | % | slow, -40 C to 85 C | 0.407 to 2.18 | missed; at slow the code holds only near the temperature of the wake-up |
+| THD under mismatch, 30 samples | at most 1 | 0.638 | % | tt | 0.159 to 0.638 over 27 samples, median 0.310 | not measured, 3 samples gave no value |
+| THD stretch, typical | at most 0.3 | 0.551 | % | tt | | fails after the circuit's own calibration (stretch) |
+| SNR, 1 kHz to 100 kHz, .noise estimate | at least 66 | 57.8 | dB | slow | 57.8 to 62.5 | missed |
+| frequency | 75 to 125 | 81.8 | kHz | slow | 81.8 to 116.5 | met |
+| amplitude, typical | 90 to 110 | 102.7 | uA | tt | | met |
+| amplitude, every corner | 65 to 140 | 90.5 | uA | slow | 90.5 to 114.1 | met |
+| wake-up to within 1 % | at most 50 | 27.9 | us | slow | 16.5 to 27.9 | met |
+| enable to VALID | at most 60 | 30.9 | us | slow | 18.6 to 30.9 | met |
+| VALID after settling | at least 0 | 2.11 | us | fast | 2.11 to 2.94 | met; each whole period's amplitude referred to the start of that period, VALID rises at the first trough of the settled amplitude |
 | power-down current, both supplies | at most 200 | 29.5 | nA | fast | | met |
-| supply power | at most 2.2 | 2.1985 | mW | tt | | met |
-| npn13G2 V_CE, running | at most 1.3 | 0.90 | V | fast | 0.86 to 0.90 | met |
-| npn13G2 V_CE, power-down and wake-up | at most 1.3 | 1.22 | V | slow | 1.13 to 1.22 | met |
-| phase margin, every loop | at least 60 | 63.9 | deg | fast | 63.9 to 93.9 | met |
+| supply power | at most 2.2 | 2.1938 | mW | tt | | met |
+| npn13G2 V_CE, running | at most 1.3 | 0.86 | V | slow | 0.76 to 0.86 | met |
+| npn13G2 V_CE, power-down and wake-up | at most 1.3 | 1.22 | V | slow | 1.12 to 1.22 | met |
+| phase margin, every loop | at least 60 | 63.9 | deg | fast | 63.9 to 94.1 | met |
 | start-up of the bias | at most 10 | 3.31 | us | fast | 3.21 to 3.31 | met |
 | model agreement, model THD, logic bench, reset test, flow | | | | | | not built yet |
 
+The code found at the rise of EN holds while EN stays high. Within -40 C to
+85 C that code keeps the THD within 1 % at tt and fast (drift rows). At slow
+it does not, because at 85 C and 3.0 V the THD misses 1 % with the code of
+-40 C (2.18 %) as well as with its own. After its own calibration at 85 C
+and 3.0 V the whole circuit gives 2.15 % with slow and 1.72 % with fast
+transistors (wake bench, `signoff sim` on the circuits and benches of
+f3d7b5f, schematic). Near V_L the V-to-I converter then runs out of gate
+drive and the triangle current clips at its peak (open item
+corner_crossings).
+
 The calibration figures of the same run are listed below. The detector
-bench runs at tt in CI; its slow and fast figures come from
-`make detector-corners` on revision 999da5b, whose circuits are those of
-211a4c6.
+bench runs at tt in CI. Its slow and fast figures come from
+`make detector-corners` on revision 999da5b, whose detector and its bench
+are those of f3d7b5f.
 
 | figure | tt | slow | fast |
 |--------|----|------|------|
-| code left by the in-circuit calibration (wake) | 56 | 62 | 53 |
-| held-shape null code (tran) | 58 | 65 | 53 |
-| in-phase second harmonic (tran) | -0.028 % | -0.126 % | +0.124 % |
-| coil DC in percent of the amplitude (tran) | +3.6 % | +18.7 % | -5.1 % |
-| E_p fitted to the held shape (noise) | 1.215 | 1.155 | 1.263 |
-| E_p fitted to the running shape (shaper) | 1.142 | 1.1365 | 1.151 |
+| code left by the in-circuit calibration (wake) | 56 | 58 | 57 |
+| held-shape null code (tran) | 58 | 59 | 57 |
+| held-shape null at -40 C and at 85 C (drift) | 59.46, 58.30 | 59.77, 58.53 | 59.71, 57.40 |
+| in-phase second harmonic (tran) | -0.061 % | -0.190 % | +0.066 % |
+| coil DC in percent of the amplitude (tran) | +3.4 % | +6.9 % | +1.1 % |
+| E_p fitted to the held shape (noise) | 1.216 | 1.217 | 1.224 |
+| E_p fitted to the running shape (shaper) | 1.142 | 1.136 | 1.1515 |
 | shape detector decision error (shapedet) | -2 LSB | -2 LSB | -2 LSB |
 
-Under mismatch (30 seeded samples at tt, tran bench of the same run), 28
-samples gave a THD from 0.187 % to 0.596 %, with a median of 0.299 %; 14 are
-under 0.3 % and 27 under 0.5 %, and the worst is sample 1. Samples 10 and 11
-stopped in the null search on a time step too small in the PTAT core, at the
-first and the last of its six points, so they gave no value and the row is
-not measured (design failures 41 and 47). The same samples stopped in the CI
-of 999da5b, which gave the same table. All but one of the stops whose point
-is known lie at V_H, where the squarer's input branch carries a few nA or
-none, but which samples stop does not follow that current, and every setting
-that let one of them through stopped others (design failure 49).
+Under mismatch (30 seeded samples at tt, tran bench of the same run), 27
+samples gave a THD from 0.159 % to 0.638 %, with a median of 0.310 %; 13 are
+under 0.3 % and 25 under 0.5 %, and the worst is sample 27. Samples 1 and 2
+stopped in the null search and sample 25 found no operating point for its
+transient, so they gave no value and the row is not measured. Which samples
+stop changes with every numerical setting tried, and the stops lie at V_H
+(design failures 41, 47, 49 and 51).
 
 The detector's first decision after CAL rises is wrong at every corner,
 which the later decisions are not (design failures 33 and 37).
@@ -122,31 +137,20 @@ revision 999da5b, schematic), the rise against fall time has 0.063 % sigma
 each), and the V_M tap 0.015 %. `make triangle-sensitivity` splits the
 threshold part of the bottom and top sigma by device
 (doc/triangle_sensitivity.md, generated by scripts/vth_sensitivity.py on
-the same circuits): the V-to-I converter's pair and loads give 0.142 % and
-0.151 %, the comparators' pairs, loads, followers and tail bias the rest
-(design failure 48).
+the circuits of that revision): the V-to-I converter's pair and loads give
+0.142 % and 0.151 %, the comparators' pairs, loads, followers and tail bias
+the rest (design failure 48). Neither was run again on the stacked triangle
+reference of f3d7b5f.
 
-That run of `.ci/run` took 1717 s on 8 cores and 179.8 CPU-minutes (178.9
-user, 0.9 system), within the 30 minutes and 180 CPU-minutes of the budget
-but only just. The run on a clean clone of 999da5b took 1684 s and 176.9
-CPU-minutes, and the run of 7885158, whose null search raised the DC
-iteration limits, took 1929 s and 213.5 CPU-minutes with four samples
-without a value (design failure 47). The run on a clean clone of f902d74,
-which differs from 211a4c6 only in a script's docstring and the design
-failures, gave the same values and took 1461 s and 156.8 CPU-minutes (156.0
-user, 0.8 system). The run on a clean clone of 6689c9f, whose circuits and
-benches are those of 211a4c6, gave the same table and took 1212 s and 129.8
-CPU-minutes (129.1 user, 0.7 system), and the run of 4d890be, which changed
-only documents and the reasons of open items, gave the same values in 1491 s
-and 155.3 CPU-minutes (154.4 user, 0.8 system). The run of 8804360, which
-again changed only documents, gave the same values in 1756 s and 182.7 CPU-
-minutes (181.8 user, 1.0 system), over the 180 CPU-minutes of the budget, so
-the same work has cost from 130 to 183 CPU-minutes from run to run and the
-CPU budget is not kept (open item ci_cpu_time). One tran bench at the slow
-corner, run alone afterwards (`signoff sim signoff/ducova.toml tran --corner
-slow --samples 0`), took 155 CPU-seconds (154.4 user, 0.6 system) in 154 s.
-The 33 tran runs, the three wake runs (about 14 minutes each) and the
-detector bench take most of the budget.
+That run of `.ci/run` took 2169 s on 8 cores and 248.4 CPU-minutes
+(247.3 user, 1.1 system), over both the 30 minutes and the 180 CPU-minutes
+of the budget (open item ci_cpu_time). From the times of its run folders,
+the 33 tran runs took about 126 minutes, the three wake runs 52, the six
+drift runs 26, the noise bench 13, the triangle bench 11, and the shaper and
+detector benches 8 and 7. The run of 0abe89f, which differs only in the
+drift bench's solver (KLU) and in documents, took 2070 s and 232.9
+CPU-minutes (231.7 user, 1.2 system) and gave the same table but for the
+slow drift run from 85 C, which KLU left without a value.
 
 ## 3. Commands
 
