@@ -167,12 +167,6 @@ at a corner) or minor.
      - The V_M tap has its own budget (0.03 % sigma) and is built from
        several wide rppd instances in common centroid.
      - triangle bench figure of the V_M tap under mismatch, shapedet bench
-   * - R19
-     - A code found at -40 C left THD at 2 % at 85 C, because the ladder
-       sink and the I_a reference diode did not track I_U and I_Z.
-     - serious
-     - Stacked triangle reference, I_a diode of DAC unit fingers.
-     - ``thd_drift``, ``thd_drift_slow`` (open)
 
 The benches and rows in the last column ran in the clean-clone runs of
 `.ci/run` named in the README, section 2, on the schematic. The triangle
@@ -185,3 +179,133 @@ Two minor findings were also taken into the plan. An amplitude read from a
 held level looks settled before the oscillator starts, so amplitudes are
 taken as (max - min) / 2 over whole periods between crossings, and the wake
 script is tested on a held level. The cold V_BE was corrected to 0.84 V.
+
+2. Findings on the first calibrated landing
+===========================================
+
+The landed circuit and its revised plan were reviewed in two more rounds,
+by runs on a clean clone and by reading. The table below lists each finding
+with what the project holds now. The state in the fix column was read from
+the netlists and benches of revision f3d7b5f, and the runs named in the
+last column are those of its clean-clone CI (README, section 2), on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - The THD rows were taken at the stand-in's code, up to 3 LSB above
+       the code that the circuit's own calibration finds.
+     - fatal
+     - ``thd`` and ``thd_stretch`` read the wake bench over the whole
+       periods between VALID and EN falling, after the circuit's own
+       calibration.
+     - ``thd``, ``thd_stretch`` (missed at tt, 0.551 %); wake against tran
+       codes in the README
+   * - R20
+     - The detector decides on unsettled samples and its first decision
+       is wrong.
+     - serious
+     - Not fixed: the first decision is still wrong (design failures 33
+       and 37). No dummy decision or strobe was found in the RTL or the
+       detector schematic by a text search.
+     - goal ``det_error`` (open, -2 LSB at tt)
+   * - R21
+     - Net CKB of shapedet has two drivers, one on CK and one on CALCLKH.
+     - serious
+     - Not fixed: both inverters still drive CKB.
+     - not covered; open item review_findings
+   * - R22
+     - IUP_DET and IUP_TIM hang on the signal gate line PU and are
+       switched at their drains.
+     - serious
+     - Not fixed: both are still mirrors on PU in ptat_bias.
+     - not covered; open item review_findings
+   * - R23
+     - The noise floor misses 66 dB within 2.2 mW.
+     - serious
+     - I_E follows the flat I_Z, so the amplitude stays between 90.5 uA
+       and 114 uA. Whether the other levers of the plan are built was not
+       checked here.
+     - ``snr`` (open, 57.8 dB at slow)
+   * - R24
+     - The noise bench's hold counts noise that cancels in running, and
+       its .nodeset names a node that does not exist.
+     - serious
+     - Not fixed: C_T is held through 1 kohm at fixed levels, and the
+       nodeset is still ignored. No jitter figure is built.
+     - ``snr`` (open); open item review_findings
+   * - R25
+     - CI cost is not held by the design of the benches.
+     - serious
+     - The README records the wall and CPU time of the last clean-clone
+       CI with the time of each bench.
+     - open item ci_cpu_time (2169 s, 248.4 CPU-minutes)
+   * - R26
+     - The mismatch row takes the stand-in's code, not each sample's own
+       detector.
+     - fatal
+     - Not fixed: the tran bench still uses the stand-in.
+     - ``thd_mismatch`` (open, 27 of 30 samples)
+   * - R27
+     - A hold through the calibration switches leaves the bias filters
+       bypassed.
+     - serious
+     - The hold is through a resistor, not the switches, but at levels
+       taken once from an operating point. Whether the filters are open
+       was not checked here.
+     - ``snr`` (open); open item review_findings
+   * - R28
+     - Held points exactly at the taps have no operating point.
+     - serious
+     - The noise bench holds u = 0.01, 0.5 and 0.975 with self-heating
+       off. It does not print the u of each point.
+     - ``snr`` (open)
+   * - R29
+     - The revision added CI work to a spent budget.
+     - serious
+     - The running rows read the wake bench. The tran bench still runs
+       at slow and fast for its project goals.
+     - open item ci_cpu_time
+   * - R30
+     - The calibration drives the coil past 1.5 times the amplitude.
+     - serious
+     - outstage has CAL-switched devices on its replica path. Whether the
+       coil output stays off through the calibration was not checked here,
+       and no figure of the largest coil current is built.
+     - not covered; open item review_findings
+
+The minor findings of these rounds stand as follows. The coil DC now meets
+its goal at every corner (+1.1 % to +6.9 %, tran bench). The calibration
+step count, the cascodes on the squarer's Q4 and Q5, the one-period THD of
+the tran bench and the bare sizes were not looked at again. The half-LSB
+DAC unit is not built, so the SAR ends 0 to 1 LSB below the null, and the
+tracking time at the fast corner was not checked.
+
+3. Findings on the built circuit
+================================
+
+The table below lists a fault found in the built circuit after the reviews,
+with its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - A code found at -40 C left THD at 2 % at 85 C, because the ladder
+       sink and the I_a reference diode did not track I_U and I_Z.
+     - serious
+     - Stacked triangle reference, I_a diode of DAC unit fingers.
+     - ``thd_drift``, ``thd_drift_slow`` (open)

@@ -135,7 +135,7 @@ def test_second_harmonic_sign_follows_its_phase(tmp_path, capsys):
 
 def test_power_and_vce_are_read_between_valid_and_en_falling(tmp_path, capsys):
     time = uneven_time(120e-6, 20e-9)
-    # power doubles and V_CE peaks before VALID and after EN falls, outside the span
+    # power is four times higher and V_CE higher before VALID and after EN falls, outside the span
     power = np.where((time > 40e-6) & (time < DISABLE), 1e-3, 4e-3)
     vce = np.where((time > 40e-6) & (time < DISABLE), 0.8, 1.25)
     vce = np.where((time > 60e-6) & (time < 61e-6), 0.95, vce)
