@@ -150,7 +150,9 @@ drift runs 26, the noise bench 13, the triangle bench 11, and the shaper and
 detector benches 8 and 7. The run of 0abe89f, which differs only in the
 drift bench's solver (KLU) and in documents, took 2070 s and 232.9
 CPU-minutes (231.7 user, 1.2 system) and gave the same table but for the
-slow drift run from 85 C, which KLU left without a value.
+slow drift run from 85 C, which KLU left without a value. The run on a clean clone
+of 76867c7, which changed only the README and the reasons of open items,
+took 2159 s and 245.4 CPU-minutes (244.3 user, 1.1 system).
 
 ## 3. Commands
 
