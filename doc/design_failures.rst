@@ -731,3 +731,34 @@ and gmin = 5e-13. In the clean-clone CI of revision 0abe89f it read 27 of
 search and sample 25 found no operating point for the transient, none of
 which had stopped before. The 33 tran runs took 122 CPU-minutes there,
 against about 85 with KLU.
+
+52. Expamp follower loop at the cosine crest
+============================================
+
+The stab bench opened the expamp loop only with the triangle at u = 0.5, fed
+from 10 uA bench currents. Near V_H the triangle current falls to zero and
+I_sq1 to its pedestal, so the NMOS follower MN2 on the reference bases ran at
+3.9 uA at slow (ss, 3.0 V, -40 C), with g_m = 0.11 mS. Its pole on the base
+node, loaded by the 16 reference bases and, through R_A, by the 16 output
+bases, fell to about 8 MHz and took 48 deg at the 36 MHz crossover. The
+stab_crest bench (the chain on its own bias, C_T held at u = 0.01, both
+loops opened by a voltage and a current injection) gave 58.69 deg at slow,
+62.18 deg at tt and 64.03 deg at fast.
+
+Three changes were tried on the stab_crest deck at u = 0.01, 0.5 and 1 at
+the three corners (ngspice on the signoff-made decks, schematic). A 65 um
+square compensation capacitor (6.3 pF) gave 62.3 deg at slow. A longer
+R_Z (600 ohm, zero near 60 MHz) gave 74.4 deg at slow, but moved the
+crossover at u = 1 to 164 MHz. A capacitor from the follower's gate to its
+source puts a zero on its pole: 0.15 pF gave 72.7 deg or more, 0.34 pF 84.0
+deg or more, with the crossover kept at 37 MHz to 84 MHz and at least 22 dB
+of gain margin.
+
+expamp now has CFF, a 15 um square MIM capacitor (0.34 pF) from EXPBUF_I to
+BREF. With it (signoff sim, schematic) stab_crest gives 89.08 deg at slow,
+86.36 deg at tt and 84.66 deg at fast for the expamp loop, and the stab
+bench's expamp loop at u = 0.5 gives 83.0 deg to 96.0 deg. The trough margin
+at fast (0.0994 I_E), the SNR at slow (57.82 dB), E_p of the held shape at
+slow (1.2167) and the in-phase second harmonic at slow (-0.188 %) did not
+move by more than their last digit (shaper, noise and tran benches, signoff
+sim, schematic).

@@ -291,8 +291,8 @@ tracking time at the fast corner was not checked.
 3. Findings on the built circuit
 ================================
 
-The table below lists a fault found in the built circuit after the reviews,
-with its run.
+The table below lists the faults found in the built circuit after the
+reviews, with their runs.
 
 .. list-table::
    :header-rows: 1
@@ -309,3 +309,9 @@ with its run.
      - serious
      - Stacked triangle reference, I_a diode of DAC unit fingers.
      - ``thd_drift``, ``thd_drift_slow`` (open)
+   * - B2
+     - Near the cosine crest the expamp follower runs at the I_sq1 pedestal,
+       and its loop kept 58.7 deg at slow.
+     - minor
+     - 0.34 pF from the follower's gate to its source.
+     - ``phase_margin_crest`` (stab_crest bench)

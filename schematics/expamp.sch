@@ -79,6 +79,10 @@ C {sg13g2_pr/rppd.sym} 2540 200 0 0 {name=RZ w=2e-6 l=2.04e-6 model=rppd body=VS
 C {lab_pin.sym} 2540 170 0 0 {name=l35 lab=EXPBUF_O}
 C {lab_pin.sym} 2540 230 0 0 {name=l36 lab=COMP}
 T {300 ohm, zero near 120 MHz} 2520 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 200 0 0 {name=CFF model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 170 0 0 {name=l400 lab=EXPBUF_I}
+C {lab_pin.sym} 2800 230 0 0 {name=l401 lab=BREF}
+T {0.34 pF across the follower, bottom plate on BREF: with its C_gs, a zero on its pole at the I_sq1 pedestal, where its current is least} 2780 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=RA w=4e-6 l=5.48e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 370 0 0 {name=l37 lab=BREF}
 C {lab_pin.sym} 200 430 0 0 {name=l38 lab=ISQ1}

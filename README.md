@@ -29,7 +29,7 @@ The blocks and their topologies are listed below.
 | tri_osc | current-starved relaxation core on a 6.32 pF MIM C_T with R_z in series, degenerated charge and discharge sources steered to dump nodes, C_T held at V_H until the release, Miller OTA and PMOS follower V-to-I converter with a standing current, input switched to C_T or to the V_H, V_M and V_L taps, NMOS reference of two stacked diodes |
 | wincomp | window comparator on followers of C_T, V_H and V_L, rppd threshold ladder of 6 + 6 wide units in common centroid with the V_M tap, ladder sink cascoded from the top of the stacked reference, NOR SR latch |
 | squarer | four-element npn13G2 translinear loop with a servo on the I_B element, loop and both output elements of 16 units, 8 uA PTAT pedestal at each output |
-| expamp | npn13G2 exponential amplifier, reference and output elements of 16 units, reference element at I_E with an NMOS follower driving R_A, cascoded output element |
+| expamp | npn13G2 exponential amplifier, reference and output elements of 16 units, reference element at I_E with an NMOS follower driving R_A and a capacitor across the follower, cascoded output element |
 | vgmirror | translinear variable-gain mirror, gain I_a / I_b, 7-bit PMOS current DAC on I_a steered at its drains, reference diode of DAC unit fingers |
 | outstage | cascoded PMOS diode at the summing node, 36 : 5 cascoded PMOS mirror into IOUT, I_sub source, cascoded NMOS mean sink, switched 1 : 1 replica output for the detector |
 | shapedet | replica load, bottom-plate sampled MIM capacitors for f(0), f(1) and two for f(0.5), offset-stored preamplifiers, latched comparator |
