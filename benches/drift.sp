@@ -41,8 +41,11 @@ Rtemp    temp_sense 0 1meg
 * The search is that of the tran bench, at the temperature of the run. The
 * circuit then runs at the other end of -40 C to 85 C.
 * With the default gmin of 1e-12 the sweep stops on a time step too small
-* at tt and 85 C, and at ff and -40 C, where 1e-13 lets it through.
-option gmin=1e-13
+* at tt and 85 C, and at ff and -40 C, where 1e-13 lets it through. Each
+* point of the sweep needs gmin stepping. With 400 Newton iterations in
+* place of 100 and 50 it completes at every corner; with the default limits
+* it did not at tt and -40 C (design failure 52).
+option gmin=1e-13 itl1=400 itl2=400
 let points = 0
 dc vtrim_step 0 5 1
 let held = i(vcoil)

@@ -762,3 +762,18 @@ at fast (0.0994 I_E), the SNR at slow (57.82 dB), E_p of the held shape at
 slow (1.2167) and the in-phase second harmonic at slow (-0.188 %) did not
 move by more than their last digit (shaper, noise and tran benches, signoff
 sim, schematic).
+
+The clean-clone CI of revision a318f3d, the first with CFF, failed: the drift
+bench's null search at tt and -40 C stopped at its third point, after gmin
+stepping, source stepping and the transient operating point had failed at
+the PTAT core. Run alone, the same deck with 400 Newton iterations for the
+operating point and the sweep (itl1, itl2) in place of 100 and 50 completed
+every point by gmin stepping, and so did the six drift runs (signoff sim,
+schematic), with the same nulls and THD figures as before CFF to the last
+digit. The drift bench now sets both limits to 400.
+
+In the same CI the tran bench read 25 of its 30 mismatch samples. With CFF
+in the netlist the seeded draws are not those of earlier revisions: sample
+9, rerun with CFF shrunk to 1 nm square, found its null at code 57 where it
+had found 54. Sample 9 then stopped at 11.26 us on a time step too small
+whether CFF was 15 um or 1 nm square.
