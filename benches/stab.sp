@@ -6,6 +6,8 @@
 * loops between the _O and _I ports. The triangle's loops are taken with C_T
 * held through a source and 1 kohm at u = 0.05, 0.5 and 1. The PTAT core loop
 * is a positive-feedback loop below unity gain, so it gives a gain margin.
+* The squarer and expamp loops with the triangle near u = 0, on the chain's
+* own bias, are opened in stab_crest.sp.
 * PTAT core with consumer-like diode loads, opened by bias.inc
 Vbias_vdda  bias_vdda bias_gnd_ref {vdd}
 Vbias_gnd   bias_gnd_ref 0 0

@@ -68,17 +68,17 @@ circuit at the other end of the range with that code, as in a part that
 wakes up cold and then warms up, or the reverse.
 
 The table below is the specification table (spec/table.md) of the run that
-`.ci/run` made on a clean clone of revision f3d7b5f, on the schematic, with
+`.ci/run` made on a clean clone of revision 923cfd0, on the schematic, with
 every block as transistors, junction areas and estimated wire loads. No
 block is drawn yet, so no figure comes from an extracted layout.
 
 | row | limit | worst | unit | at | range | status |
 |-----|-------|-------|------|----|-------|--------|
-| THD after the circuit's own calibration, tt, slow and fast | at most 1 | 0.551 | % | tt | 0.185 to 0.551 | met at the three corners, fails at 85 C and 3.0 V with slow and with fast transistors |
-| THD with the code of the other end of -40 C to 85 C, tt and fast | at most 1 | 0.706 | % | fast, 85 C to -40 C | 0.409 to 0.706 | met |
+| THD after the circuit's own calibration, tt, slow and fast | at most 1 | 0.553 | % | tt | 0.193 to 0.553 | met at the three corners, fails at 85 C and 3.0 V with slow and with fast transistors |
+| THD with the code of the other end of -40 C to 85 C, tt and fast | at most 1 | 0.704 | % | fast, 85 C to -40 C | 0.408 to 0.704 | met |
 | THD with the code of the other end of -40 C to 85 C, slow | at most 1 | 2.18 | % | slow, -40 C to 85 C | 0.407 to 2.18 | missed; at slow the code holds only near the temperature of the wake-up |
-| THD under mismatch, 30 samples | at most 1 | 0.638 | % | tt | 0.159 to 0.638 over 27 samples, median 0.310 | not measured, 3 samples gave no value |
-| THD stretch, typical | at most 0.3 | 0.551 | % | tt | | fails after the circuit's own calibration (stretch) |
+| THD under mismatch, 30 samples | at most 1 | 0.638 | % | tt | 0.175 to 0.638 over 25 samples, median 0.287 | not measured, 5 samples gave no value |
+| THD stretch, typical | at most 0.3 | 0.553 | % | tt | | fails after the circuit's own calibration (stretch) |
 | SNR, 1 kHz to 100 kHz, .noise estimate | at least 66 | 57.8 | dB | slow | 57.8 to 62.5 | missed |
 | frequency | 75 to 125 | 81.8 | kHz | slow | 81.8 to 116.5 | met |
 | amplitude, typical | 90 to 110 | 102.7 | uA | tt | | met |
@@ -90,7 +90,8 @@ block is drawn yet, so no figure comes from an extracted layout.
 | supply power | at most 2.2 | 2.1938 | mW | tt | | met |
 | npn13G2 V_CE, running | at most 1.3 | 0.86 | V | slow | 0.76 to 0.86 | met |
 | npn13G2 V_CE, power-down and wake-up | at most 1.3 | 1.22 | V | slow | 1.12 to 1.22 | met |
-| phase margin, every loop | at least 60 | 63.9 | deg | fast | 63.9 to 94.1 | met |
+| phase margin, every loop | at least 60 | 63.9 | deg | fast | 63.9 to 96.0 | met |
+| phase margin, squarer and expamp loops at the cosine crest (u = 0.01) | at least 60 | 84.7 | deg | fast | 84.7 to 89.1 | met |
 | start-up of the bias | at most 10 | 3.31 | us | fast | 3.21 to 3.31 | met |
 | model agreement, model THD, logic bench, reset test, flow | | | | | | not built yet |
 
@@ -107,26 +108,29 @@ corner_crossings).
 The calibration figures of the same run are listed below. The detector
 bench runs at tt in CI. Its slow and fast figures come from
 `make detector-corners` on revision 999da5b, whose detector and its bench
-are those of f3d7b5f.
+are those of 923cfd0.
 
 | figure | tt | slow | fast |
 |--------|----|------|------|
 | code left by the in-circuit calibration (wake) | 56 | 58 | 57 |
 | held-shape null code (tran) | 58 | 59 | 57 |
 | held-shape null at -40 C and at 85 C (drift) | 59.46, 58.30 | 59.77, 58.53 | 59.71, 57.40 |
-| in-phase second harmonic (tran) | -0.061 % | -0.190 % | +0.066 % |
+| in-phase second harmonic (tran) | -0.060 % | -0.188 % | +0.068 % |
 | coil DC in percent of the amplitude (tran) | +3.4 % | +6.9 % | +1.1 % |
 | E_p fitted to the held shape (noise) | 1.216 | 1.217 | 1.224 |
-| E_p fitted to the running shape (shaper) | 1.142 | 1.136 | 1.1515 |
+| E_p fitted to the running shape (shaper) | 1.143 | 1.1365 | 1.152 |
 | shape detector decision error (shapedet) | -2 LSB | -2 LSB | -2 LSB |
 
-Under mismatch (30 seeded samples at tt, tran bench of the same run), 27
-samples gave a THD from 0.159 % to 0.638 %, with a median of 0.310 %; 13 are
-under 0.3 % and 25 under 0.5 %, and the worst is sample 27. Samples 1 and 2
-stopped in the null search and sample 25 found no operating point for its
-transient, so they gave no value and the row is not measured. Which samples
-stop changes with every numerical setting tried, and the stops lie at V_H
-(design failures 41, 47, 49 and 51).
+Under mismatch (30 seeded samples at tt, tran bench of the same run), 25
+samples gave a THD from 0.175 % to 0.638 %, with a median of 0.287 %; 13 are
+under 0.3 % and 23 under 0.5 %, and the worst is sample 29. Sample 1 found no
+operating point for its transient, samples 13 and 20 stopped at the last
+point of the null search, and samples 9 and 23 stopped on a time step too
+small at 11.3 us and 11.9 us, so they gave no value and the row is not
+measured. With the expamp capacitor CFF in the netlist the seeded draws
+differ from those of earlier revisions (design failure 52). Which samples
+stop changes with every numerical setting tried; the stops of earlier
+revisions lay at V_H (design failures 41, 47, 49 and 51).
 
 The detector's first decision after CAL rises is wrong at every corner,
 which the later decisions are not (design failures 33 and 37).
@@ -142,17 +146,17 @@ the circuits of that revision): the V-to-I converter's pair and loads give
 the rest (design failure 48). Neither was run again on the stacked triangle
 reference of f3d7b5f.
 
-That run of `.ci/run` took 2169 s on 8 cores and 248.4 CPU-minutes
-(247.3 user, 1.1 system), over both the 30 minutes and the 180 CPU-minutes
+That run of `.ci/run` took 2058 s on 8 cores and 241.1 CPU-minutes
+(240.0 user, 1.1 system), over both the 30 minutes and the 180 CPU-minutes
 of the budget (open item ci_cpu_time). From the times of its run folders,
-the 33 tran runs took about 126 minutes, the three wake runs 52, the six
-drift runs 26, the noise bench 13, the triangle bench 11, and the shaper and
-detector benches 8 and 7. The run of 0abe89f, which differs only in the
-drift bench's solver (KLU) and in documents, took 2070 s and 232.9
-CPU-minutes (231.7 user, 1.2 system) and gave the same table but for the
-slow drift run from 85 C, which KLU left without a value. The run on a clean clone
-of 76867c7, which changed only the README and the reasons of open items,
-took 2159 s and 245.4 CPU-minutes (244.3 user, 1.1 system).
+the 33 tran runs took about 121 minutes, the three wake runs 47, the six
+drift runs 37, the noise bench 10, the triangle bench 7, and the shaper and
+detector benches 5 and 6. The clean-clone run of a318f3d, whose drift bench
+kept the default iteration limits, failed on the drift run at tt and -40 C
+(design failure 52) after 2663 s and 308.4 CPU-minutes (307.0 user, 1.4
+system); its other rows gave the figures of the table. The runs of f3d7b5f
+and 76867c7 took 2169 s and 248.4 CPU-minutes, and 2159 s and 245.4
+CPU-minutes.
 
 ## 3. Commands
 
