@@ -777,3 +777,26 @@ in the netlist the seeded draws are not those of earlier revisions: sample
 9, rerun with CFF shrunk to 1 nm square, found its null at code 57 where it
 had found 54. Sample 9 then stopped at 11.26 us on a time step too small
 whether CFF was 15 um or 1 nm square.
+
+53. Detector decision error under mismatch
+==========================================
+
+The thd_mismatch row was read from the tran bench, whose samples run at the
+code that the sequencer stand-in finds by an ideal decision, so it could not
+show the detector's own error. The whole circuit at tt (3.3 V, 27 C, VDDD
+1.2 V, both supplies ramped in 1 us, EN raised at 3 us through 1 kohm with
+a 2 ns edge, the coil of 20 uH with Q = 10 at 100 kHz and 10 pF returned to
+1.65 V), every block on transistors and calibrating itself through
+shapedet, caltimer, the level shifters and wake_seq, was run on three seeded
+mismatch draws of revision 34ec2da (ngspice, schematic). Over whole periods
+after VALID it gave 0.52 %, 1.04 % and 0.23 % THD, at codes 62, 74 and 40.
+These runs are not one of the project's benches; they were not repeated for
+this note, and CI does not run them.
+
+In the draw at 1.04 % the held-shape null lies at 78.6, so the detector left
+the code 4.6 LSB low. At the three corners without mismatch the same
+detector leaves the code about 2 LSB low (shapedet bench, README section 2).
+In these runs the THD rose about 0.17 % per LSB below the null, and held at
+that draw's own null the circuit met 1 %. The miss therefore comes from the
+detector's decision error, which grows under mismatch. It is not mended: the
+thd_mismatch row is missed and stays open.

@@ -251,8 +251,9 @@ schematic.
      - The mismatch row takes the stand-in's code, not each sample's own
        detector.
      - fatal
-     - Not fixed: the tran bench still uses the stand-in.
-     - ``thd_mismatch`` (open, 27 of 30 samples)
+     - Not fixed. A whole-circuit sample with its own calibration gave
+       1.04 % THD, its code 4.6 LSB below its null (design failure 53).
+     - ``thd_mismatch`` (open)
    * - R27
      - A hold through the calibration switches leaves the bias filters
        bypassed.

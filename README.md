@@ -77,7 +77,7 @@ block is drawn yet, so no figure comes from an extracted layout.
 | THD after the circuit's own calibration, tt, slow and fast | at most 1 | 0.553 | % | tt | 0.193 to 0.553 | met at the three corners, fails at 85 C and 3.0 V with slow and with fast transistors |
 | THD with the code of the other end of -40 C to 85 C, tt and fast | at most 1 | 0.704 | % | fast, 85 C to -40 C | 0.408 to 0.704 | met |
 | THD with the code of the other end of -40 C to 85 C, slow | at most 1 | 2.18 | % | slow, -40 C to 85 C | 0.407 to 2.18 | missed; at slow the code holds only near the temperature of the wake-up |
-| THD under mismatch, 30 samples | at most 1 | 0.638 | % | tt | 0.175 to 0.638 over 25 samples, median 0.287 | not measured, 5 samples gave no value |
+| THD under mismatch, 30 samples | at most 1 | 0.638 | % | tt | 0.175 to 0.638 over 25 samples, median 0.287, at the code of an ideal decision; with the circuit's own calibration the row fails in a whole-circuit mismatch sample, because the detector's decision error grows under mismatch | missed (design failure 53); 5 tran samples gave no value |
 | THD stretch, typical | at most 0.3 | 0.553 | % | tt | | fails after the circuit's own calibration (stretch) |
 | SNR, 1 kHz to 100 kHz, .noise estimate | at least 66 | 57.8 | dB | slow | 57.8 to 62.5 | missed |
 | frequency | 75 to 125 | 81.8 | kHz | slow | 81.8 to 116.5 | met |
@@ -121,16 +121,18 @@ are those of 923cfd0.
 | E_p fitted to the running shape (shaper) | 1.143 | 1.1365 | 1.152 |
 | shape detector decision error (shapedet) | -2 LSB | -2 LSB | -2 LSB |
 
-Under mismatch (30 seeded samples at tt, tran bench of the same run), 25
-samples gave a THD from 0.175 % to 0.638 %, with a median of 0.287 %; 13 are
-under 0.3 % and 23 under 0.5 %, and the worst is sample 29. Sample 1 found no
-operating point for its transient, samples 13 and 20 stopped at the last
-point of the null search, and samples 9 and 23 stopped on a time step too
-small at 11.3 us and 11.9 us, so they gave no value and the row is not
-measured. With the expamp capacitor CFF in the netlist the seeded draws
-differ from those of earlier revisions (design failure 52). Which samples
-stop changes with every numerical setting tried; the stops of earlier
-revisions lay at V_H (design failures 41, 47, 49 and 51).
+Under mismatch (30 seeded samples at tt, tran bench of the same run), each
+sample runs at the code of the stand-in's ideal decision, so these figures
+leave out the detector's decision error, which makes the row fail (design
+failure 53). 25 samples gave a THD from 0.175 % to 0.638 %, with a median of
+0.287 %; 13 are under 0.3 % and 23 under 0.5 %, and the worst is sample 29.
+Sample 1 found no operating point for its transient, samples 13 and 20
+stopped at the last point of the null search, and samples 9 and 23 stopped
+on a time step too small at 11.3 us and 11.9 us, so they gave no value.
+With the expamp capacitor CFF in the netlist the seeded draws differ from
+those of earlier revisions (design failure 52). Which samples stop changes
+with every numerical setting tried; the stops of earlier revisions lay at
+V_H (design failures 41, 47, 49 and 51).
 
 The detector's first decision after CAL rises is wrong at every corner,
 which the later decisions are not (design failures 33 and 37).
