@@ -158,9 +158,10 @@ kept the default iteration limits, failed on the drift run at tt and -40 C
 (design failure 52) after 2663 s and 308.4 CPU-minutes (307.0 user, 1.4
 system); its other rows gave the figures of the table. The runs of f3d7b5f
 and 76867c7 took 2169 s and 248.4 CPU-minutes, and 2159 s and 245.4
-CPU-minutes. The clean-clone run of 7fd7101, which changed only documents, the
-reasons of open items and a bench comment, gave the same table in 2094 s and
-246.5 CPU-minutes (245.5 user, 1.1 system).
+CPU-minutes. The clean-clone runs of 7fd7101 and 9648cd8, which differ from
+923cfd0 only in documents, the reasons of open items and a bench comment,
+gave the same table in 2094 s and 246.5 CPU-minutes (245.5 user, 1.1
+system), and in 2555 s and 304.9 CPU-minutes (303.9 user, 1.1 system).
 
 ## 3. Commands
 
