@@ -796,7 +796,8 @@ this note, and CI does not run them.
 In the draw at 1.04 % the held-shape null lies at 78.6, so the detector left
 the code 4.6 LSB low. At the three corners without mismatch the same
 detector leaves the code about 2 LSB low (shapedet bench, README section 2).
-In these runs the THD rose about 0.17 % per LSB below the null, and held at
-that draw's own null the circuit met 1 %. The miss therefore comes from the
-detector's decision error, which grows under mismatch. It is not mended: the
-thd_mismatch row is missed and stays open.
+Runs of the same setup, also not repeated here, put the THD slope at about
+0.17 % per LSB below the null and found that the failing draw, held at its
+own null, meets 1 %. The miss therefore comes from the detector's decision
+error, which grows under mismatch. It is not mended: the thd_mismatch row is
+missed and stays open.
